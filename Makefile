@@ -1,0 +1,42 @@
+IVERILOG ?= iverilog
+YOSYS    ?= yosys
+
+RTL_SOURCES = rtl/pixel_ctrl.sv rtl/pixel_ctrl_cosim.sv
+
+.PHONY: rtl lint-rtl
+
+rtl: build/rtl/pixel_ctrl.vvp
+
+build/rtl/pixel_ctrl.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s pixel_ctrl_cosim -o $@ $(RTL_SOURCES)
+
+# Fail on Yosys and slang warnings and on any latch cell, because read_slang maps a latch without a warning.
+# ABC's note that the network is combinational is left out, because synth hands ABC the logic without flops.
+lint-rtl:
+	@mkdir -p build/rtl
+	$(YOSYS) -q -l build/rtl/lint.log -p "read_slang rtl/pixel_ctrl.sv; synth -top pixel_ctrl" > /dev/null
+	@if grep -E "^Warning:|: warning:|_DLATCH_" build/rtl/lint.log; then \
+		echo "lint-rtl: failed, see build/rtl/lint.log"; exit 1; \
+	fi
+	@echo "lint-rtl: clean"
+
+.PHONY: build test slice corners clean
+
+# Build everything that the benches run
+build: rtl
+
+# Pass the tests
+test: build lint-rtl
+	tclsh tests/run.tcl
+
+# Run the slice through its frames at the typical corner
+slice: build
+	signoff sim signoff/pixel.toml frame --corner tt
+
+# Run every bench at every corner, as CI does
+corners: build
+	signoff run signoff/pixel.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,166 @@
+# Deck pieces shared by the command benches
+
+namespace eval deck {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# Read a setting that signoff passes in the environment
+proc deck::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Include the corner's models, the cells and the parents
+proc deck::head {title} {
+    variable root
+    set lines [list "* $title" \
+        ".include \"[setting SIGNOFF_HEADER]\"" \
+        ".include \"[setting SIGNOFF_NETLIST]\"" \
+        ".include \"$root/cells/top/pixel.spice\"" \
+        ".include \"$root/cells/top/slice.spice\""]
+    return [join $lines "\n"]
+}
+
+# Supply the pins through their source impedance
+# VDDPIX feeds the pixel under test alone, so its own power can be read
+proc deck::pins {} {
+    return [join {
+        "VSUPPLY vdd 0 {vdd}"
+        "VPIXEL vddpix 0 {vdd}"
+        "VREFERENCE vref_source 0 1.2"
+        "RREFERENCE vref_source vref 50"
+        "CREFERENCE vref 0 20p"
+        "VRESET vrs_source 0 0"
+        "RRESET vrs_source vrs 50"
+        "CRESET vrs 0 20p"
+        "VTRIM0 trim0_source 0 {vdd*(floor(trim/1)-2*floor(trim/2))}"
+        "VTRIM1 trim1_source 0 {vdd*(floor(trim/2)-2*floor(trim/4))}"
+        "VTRIM2 trim2_source 0 {vdd*(floor(trim/4)-2*floor(trim/8))}"
+        "VTRIM3 trim3_source 0 {vdd*(floor(trim/8)-2*floor(trim/16))}"
+        "VTRIM4 trim4_source 0 {vdd*(floor(trim/16)-2*floor(trim/32))}"
+        "RTRIM0 trim0_source trim0 1k"
+        "RTRIM1 trim1_source trim1 1k"
+        "RTRIM2 trim2_source trim2 1k"
+        "RTRIM3 trim3_source trim3 1k"
+        "RTRIM4 trim4_source trim4 1k"
+    } "\n"]
+}
+
+# Model a detector on DET with its common terminal at VREF
+proc deck::detector {name node current} {
+    return [join [list \
+        "I$name vref $node $current" \
+        "C$name $node vref 40f" \
+        "R$name $node vref 100G"] "\n"]
+}
+
+# Run the controller in d_cosim behind bridges
+# CLK, RST_N and the force pins are real edges through 1 kOhm into one adc bridge
+# ngspice lowers the case of sim_args, so the compiled controller is linked into the run folder by a lower-case name
+proc deck::controller {folder start force_ctia force_sfd} {
+    variable root
+    set compiled [file join $root build rtl pixel_ctrl.vvp]
+    if {![file exists $compiled]} {
+        error "$compiled is missing: run make rtl"
+    }
+    file delete [file join $folder controller.vvp]
+    file link -symbolic [file join $folder controller.vvp] $compiled
+    return [join [list \
+        "VCLOCK clock_source 0 PULSE(0 {vdd} 125n 2n 2n 123n 250n)" \
+        "RCLOCK clock_source clock 1k" \
+        "CCLOCK clock 0 20f" \
+        "VSTART start_source 0 $start" \
+        "RSTART start_source start 1k" \
+        "CSTART start 0 20f" \
+        "VFORCECTIA force_ctia_source 0 $force_ctia" \
+        "RFORCECTIA force_ctia_source force_ctia 1k" \
+        "CFORCECTIA force_ctia 0 20f" \
+        "VFORCESFD force_sfd_source 0 $force_sfd" \
+        "RFORCESFD force_sfd_source force_sfd 1k" \
+        "CFORCESFD force_sfd 0 20f" \
+        "AINPUTS \[clock start force_ctia force_sfd\] \[clock_d start_d force_ctia_d force_sfd_d\] to_digital" \
+        ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}" \
+        "ACONTROL \[clock_d start_d force_ctia_d force_sfd_d\]" \
+        "+ \[rst_d smp_d cmp_d lrn_d fsfd_d int_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d sh_d\]" \
+        "+ controller" \
+        ".model controller d_cosim simulation=\"ivlng\" sim_args=\[\"controller.vvp\"\]" \
+        "AOUTPUTS \[rst_d smp_d cmp_d lrn_d fsfd_d int_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d sh_d\]" \
+        "+ \[rsti smpi cmpi lrni fsfdi inti sel7i sel6i sel5i sel4i sel3i sel2i sel1i sel0i prei shi\]" \
+        "+ to_analog" \
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n"] "\n"]
+}
+
+# Pulse RST_N low before each level check of the trim search and before the frames
+# Steps are a whole number of clock periods long, so every level check sees the same clock phase
+proc deck::start_pulses {steps step_length low} {
+    set points {0 0}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set begin [expr {$k * $step_length}]
+        if {$k > 0} {
+            lappend points $begin "{vdd}" [expr {$begin + 2e-9}] 0
+        }
+        lappend points [expr {$begin + $low}] 0 [expr {$begin + $low + 2e-9}] "{vdd}"
+    }
+    return "PWL([join $points])"
+}
+
+# Search the trim code from the top bit down, one level check a step
+# The transient pauses at the end of each step, where decide sets the vector decided from the values so far.
+# A set bit stays where the decision still reads bright, so the threshold ends just below the search level.
+proc deck::search {transient step_length decision_time decide vdd} {
+    set lines {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend lines "stop when time = [format %.6g [expr {$k * $step_length + $decision_time}]]"
+    }
+    set try 16
+    for {set k 0} {$k < 5} {incr k} {
+        set bit [expr {16 >> $k}]
+        lappend lines "" "* Try bit $k of the search"
+        lappend lines [expr {$k == 0 ? $transient : "resume"}]
+        lappend lines {*}[split [string trim $decide] "\n"]
+        if {$k == 0} {
+            lappend lines "let code = 0"
+        }
+        lappend lines "if decided" "  let code = code + $bit" "end"
+        set next [expr {$k < 4 ? "code + [expr {$bit >> 1}]" : "code"}]
+        lappend lines "let try = $next" "print try"
+        for {set b 0} {$b < 5} {incr b} {
+            set weight [expr {1 << $b}]
+            lappend lines "alter vtrim$b dc = $vdd * (floor(try / $weight) - 2 * floor(try / [expr {2 * $weight}]))"
+        }
+    }
+    lappend lines "print code"
+    return [join $lines "\n"]
+}
+
+# Run ngspice on a deck and fail on any error in its log
+proc deck::run {path log} {
+    puts "running ngspice on [file tail $path]"
+    flush stdout
+    set here [pwd]
+    cd [file dirname $path]
+    set failed [catch {exec ngspice -b [file tail $path] > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $path: $message (see $log)"
+    }
+    set stream [open $log r]
+    set text [read $stream]
+    close $stream
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b.*$} {Timestep too small.*} {simulation\(s\) aborted} {(?m)^.*failed!?\s*$}} {
+        if {[regexp $pattern $text found]} {
+            error "ngspice reported '[string trim $found]' (see $log)"
+        }
+    }
+    return $text
+}
+
+# Read a value that the control script printed
+proc deck::value {text name} {
+    if {![regexp -line "^(?:\\w+\\.)?$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "the run printed no value for $name"
+    }
+    return $value
+}

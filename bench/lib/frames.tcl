@@ -1,0 +1,155 @@
+# Frame figures of the slice
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval frames {
+    variable idle 3e-6
+    variable integration 48e-6
+    variable read 24e-6
+    variable window 4e-6
+    variable settle 1e-6
+    variable before_hold 10e-9
+    variable spacing 250e-9
+}
+
+# Cut the run into frames by the RST and INT edges of the pixel
+proc frames::split {wave vdd} {
+    variable integration
+    variable idle
+    variable read
+    set half [expr {$vdd / 2.0}]
+    set resets [waveform::crossings $wave rst $half fall]
+    set reads [waveform::crossings $wave int $half fall]
+    set holds [waveform::crossings $wave sh $half fall]
+    set end [lindex [waveform::column $wave time] end]
+    set found {}
+    foreach read_start $reads {
+        set starts {}
+        foreach time $resets {
+            if {$time < $read_start} {
+                lappend starts $time
+            }
+        }
+        if {[llength $starts] < 2} {
+            error "frame reading at $read_start has no level check and reset before it"
+        }
+        set level [lindex $starts end-1]
+        set integrate [lindex $starts end]
+        if {abs($read_start - $integrate - $integration) > 20e-9} {
+            error "integration from $integrate to $read_start is not [expr {$integration * 1e6}] us"
+        }
+        set sample {}
+        foreach time $holds {
+            if {$time > $read_start} {
+                set sample $time
+                break
+            }
+        }
+        if {$sample eq "" || $sample > $read_start + $read} {
+            error "frame reading at $read_start has no hold edge in its read"
+        }
+        if {$read_start + $read > $end} {
+            error "frame reading at $read_start ends after the run"
+        }
+        lappend found [dict create level $level integrate $integrate read $read_start sample $sample \
+            start [expr {$level - $idle}] stop [expr {$read_start + $read}]]
+    }
+    if {[llength $found] == 0} {
+        error "the run holds no whole frame"
+    }
+    return $found
+}
+
+# Measure one frame
+proc frames::measure {wave frame vdd} {
+    variable window
+    variable settle
+    variable before_hold
+    variable spacing
+    set sample [expr {[dict get $frame sample] - $before_hold}]
+    set sfd [expr {[waveform::at $wave rbl $sample] > $vdd / 2.0}]
+    set integrator [expr {$sfd ? "node" : "outc"}]
+
+    # Compare the end slope with the early one
+    set integrate [dict get $frame integrate]
+    set stop [dict get $frame read]
+    set early [expr {([waveform::at $wave $integrator [expr {$integrate + $settle + $window}]] \
+        - [waveform::at $wave $integrator [expr {$integrate + $settle}]]) / $window}]
+    set late [expr {([waveform::at $wave $integrator $stop] \
+        - [waveform::at $wave $integrator [expr {$stop - $window}]]) / $window}]
+    if {$early == 0.0} {
+        error "the $integrator slope after reset is zero"
+    }
+
+    # Average the pixel supply power
+    set current [waveform::mean $wave ipix [dict get $frame start] [dict get $frame stop]]
+    set power [expr {-$current * $vdd}]
+    if {$power <= 0} {
+        error "the pixel supply delivers no power ($current A)"
+    }
+
+    # Compare the hold cap with the level the pixel reads out
+    # A CTIA keeps its integrated level on Cint, which the read can only disturb, so that level is OUTC as
+    # integration ends. An SFD's level is where the column settles, so it is extrapolated from the hold.
+    if {$sfd} {
+        set error_mv [expr {[settling [lmap time [list [expr {$sample - 2 * $spacing}] [expr {$sample - $spacing}] $sample] \
+            {waveform::at $wave hold $time}]] * 1e3}]
+    } else {
+        set error_mv [expr {abs([waveform::at $wave hold $sample] - [waveform::at $wave outc $stop]) * 1e3}]
+    }
+
+    return [dict create sfd $sfd slope_ratio [expr {$late / $early}] power_uw [expr {$power * 1e6}] read_error_mv $error_mv]
+}
+
+# Estimate how far a settling value still is from its end
+# Three equally spaced samples of an exponential give its remaining step, as in Aitken's extrapolation.
+# A sequence that does not shrink is taken to be as far off as its whole last span.
+proc frames::settling {samples} {
+    if {[llength $samples] != 3} {
+        error "settling needs three samples, not [llength $samples]"
+    }
+    lassign $samples first second third
+    set early [expr {$second - $first}]
+    set late [expr {$third - $second}]
+    if {abs($early) < 1e-9} {
+        return [expr {abs($late)}]
+    }
+    set ratio [expr {$late / $early}]
+    if {$ratio < 0 || $ratio >= 1} {
+        return [expr {abs($third - $first)}]
+    }
+    return [expr {abs($late * $ratio / (1 - $ratio))}]
+}
+
+# Count frames whose range bit is not the expected one
+proc frames::range_errors {measured expected} {
+    if {[llength $measured] != [llength $expected]} {
+        error "[llength $measured] frames measured for [llength $expected] expected"
+    }
+    set errors 0
+    foreach figures $measured want $expected {
+        if {$want ni {0 1}} {
+            error "expected range bit '$want' is neither 0 nor 1"
+        }
+        incr errors [expr {[dict get $figures sfd] != $want}]
+    }
+    return $errors
+}
+
+# Count pixels whose decision voltage is not the wanted range
+proc frames::wrong_picks {decisions half want} {
+    if {$want ni {0 1}} {
+        error "wanted range '$want' is neither 0 nor 1"
+    }
+    if {[llength $decisions] == 0} {
+        error "no decisions to count"
+    }
+    set wrong 0
+    foreach voltage $decisions {
+        if {![string is double -strict $voltage]} {
+            error "decision '$voltage' is not a voltage"
+        }
+        incr wrong [expr {($voltage > $half) != $want}]
+    }
+    return $wrong
+}

@@ -1,0 +1,68 @@
+* ctia
+
+.subckt ctia VDD VSS INN VREF OUT RST RSTB SELC COL VBN VBNC VBPC VBP
+
+* tail, four VBN units for 200 nA
+XMtail1 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail2 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair
+* 20 um2 each for the offset budget. The wide, short shape keeps the pair in weak inversion, where
+* its gate shows the least capacitance to INN for that area.
+XMinref fold_left VREF tail VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMininn fold_right INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* fold sources, four VBP units each for 200 nA
+XMtopl1 fold_left VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtopl2 fold_left VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtopl3 fold_left VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtopl4 fold_left VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtopr1 fold_right VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtopr2 fold_right VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtopr3 fold_right VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtopr4 fold_right VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascodes, 100 nA each
+* The PMOS runs at four times the density of a VBP unit and the NMOS at twice that of a VBN unit, so
+* each drops 25 to 50 mV more Vgs than the cascode lines assume. The fold node then sits higher, which
+* keeps the PMOS cascode saturated with OUT at 1.2 V and VDD at 1.62 V.
+XMcpl mirror VBPC fold_left VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcpr OUT VBPC fold_right VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcnl mirror VBNC sink_left VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcnr OUT VBNC sink_right VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wide-swing mirror
+* Two VBN units of density put its gate at VBN, where VBNC is set. A larger mirror would cut its offset
+* share but pull the mirror pole towards the reset crossover.
+XMsinkl sink_left mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsinkr sink_right mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* integration capacitor
+XCint INN OUT sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ the kit's smallest MIM, 9.2 fF at tt
+
+* reset T-switch, INN side
+* Minimum devices keep charge injection and junction leakage on INN small. The guard holds the middle
+* node at VREF while open, so this pair sees only the OTA offset across it.
+XMrnin INN RST middle VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrpin INN RSTB middle VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset T-switch, OUT side
+XMrnout middle RST OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMrpout middle RSTB OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* guard
+XMguard middle RST VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, passes VREF with 1.2 V of drive
+
+* SELC complement
+XMselinvn selcb SELC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one gate
+XMselinvp selcb SELC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one gate
+
+* column switch
+* COL sits near VREF, where the NMOS has little drive, so the PMOS is the wider one. Near 0.85 V at
+* ss_cold both are weak (about 0.5 MOhm), which still leaves the COL pole above 1 MHz.
+XMseln OUT SELC COL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMselp OUT selcb COL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9 kOhm at VREF at tt
+
+.ends ctia

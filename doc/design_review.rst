@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan of the pixel was worked through case by case before any circuit was drawn, by readers who had only
+the specification and the plan. Each finding below was shown with a failing case and is fixed in the plan.
+The last column names the run in this project that shows the fix, or says that the run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - high
+     - A 62.5 pA CTIA row read after a dark or SFD row. A 0.2 pF hold cap keeps the previous level, the OTA
+       slews at 100 nA, and the sample is 0.12 to 0.23 V off after 0.5 us.
+     - PRE precharges COL and the hold cap to VREF in each slot, SEL and SH track for ten cycles, and the hold
+       cap is 100 fF.
+     - ``frame.read_error_mv`` in every frame, with a CTIA frame read right after an SFD frame, held by the
+       row ``read_settling`` of ``signoff/pixel.toml``.
+   * - 2
+     - high
+     - Full well at ss_cold. A 2/0.5 PMOS follower with VRS at 0.1 V leaves the node 0.2 V of swing, 0.8 to
+       1.4 Me- against 1.5 Me-.
+     - VRS is 0 V, the follower is 8/0.5 in its own n-well tied to its source at 0.3 uA, COL may rise to
+       VDD - 0.15 V, and the node cap is 660 fF.
+     - Row ``full_well`` (``fullwell.charge_me``) at ss_cold, and the 3 nA frames of ``unsaturated_tt`` and
+       ``unsaturated``.
+   * - 3
+     - high
+     - Level check at 37.5 pA. The comparator gates draw 10 to 20 fC at the strobe, so OUTC and the shared VTH
+       line move by 40 to 170 mV and dim pixels pick the SFD.
+     - OUTC and VTH are sampled on matched 150 fF MIMs whose switches open one cycle before CMP, so the kick
+       is common mode.
+     - Rows ``mismatch_ctia_37p5`` and ``mismatch_sfd_62p5``, with eight comparators strobing together on one
+       VTH line and each pixel's sampled OUTC printed.
+   * - 4
+     - high
+     - A 5 fF Cint is below the kit's smallest MIM, and with the real 11.2 fF the decision window at ss_cold is
+       only 15 mV, which the planned 25 mV of errors does not fit.
+     - Cint is one 2 x 2 um MIM, the OTA pair is at least 20 um2, the comparator pair is 8 um2, and the thdac
+       step is 1.4 mV at ss_cold.
+     - Rows ``mismatch_ctia_37p5`` and ``mismatch_sfd_62p5`` at ss_cold.
+   * - 5
+     - medium
+     - Noise at ff_hot. The OTA's reset noise frozen on the input node is about 95 e-, where the plan booked
+       only kT Cint, so the estimate would read low.
+     - The kT terms come from a ``.noise`` run in reset, scaled by the input-node capacitance, plus kT Cint.
+     - Row ``noise`` at every corner, with each term printed by ``bench/noise.sp``.
+   * - 6
+     - medium
+     - Trim at ss_cold. A binary search leaves up to one step, the MIM spread is wider than assumed, and noise
+       at the strobe was left out, so the decision budget overflows.
+     - The thdac runs the biasgen's weak-inversion unit current into the same resistor type, so VTH tracks
+       n Ut ln K. The span is 0.7x to 1.4x with a 1.4 mV step at ss_cold.
+     - The ``frame`` and ``mismatch`` benches print the trim code at every corner and fail on code 0 or 31.
+   * - 7
+     - medium
+     - A bright level check at ss_cold. A PMOS anti-bloom clamp either sits above VDD or leaks about 8 pA at
+       ff_hot, which is 2400 e- of dark drift.
+     - No clamp. The PMOS drain junctions on DET hold it near VDD + 0.5 V, and the mid-frame reset restores it.
+     - The 3 nA frames of the ``frame`` bench. The forced-CTIA 3 nA frame at the crossings has not been run yet.
+   * - 8
+     - medium
+     - CI time. Planted faults rerun their rows at every corner, and the drawn leaves add runs, so the CPU
+       budget grows past CI's time.
+     - Each mismatch sample is one ngspice session, the model bench runs four frames, and every rerun is
+       counted.
+     - The CI wall time on eight cores, printed by ``.ci/run`` and recorded in the README.

@@ -1,0 +1,36 @@
+// Pixel controller for d_cosim
+
+`timescale 1ns / 1ns
+
+module pixel_ctrl_cosim (
+    input  logic [3:0]  inputs,
+    output logic [15:0] outputs
+);
+
+    logic CLK, RST_N, FORCE_CTIA, FORCE_SFD;
+    logic RST, SMP, CMP, LRN, FSFD, INT, PRE, SH;
+    logic [7:0] SEL;
+
+    // Split and pack the vectors
+    // The Icarus shim maps the first pin of a d_cosim vector to the most significant bit, so each
+    // concatenation below lists the pins in the order of the instance line.
+    assign {CLK, RST_N, FORCE_CTIA, FORCE_SFD} = inputs;
+    assign outputs = {RST, SMP, CMP, LRN, FSFD, INT, SEL, PRE, SH};
+
+    pixel_ctrl controller (
+        .CLK        (CLK),
+        .RST_N      (RST_N),
+        .FORCE_CTIA (FORCE_CTIA),
+        .FORCE_SFD  (FORCE_SFD),
+        .RST        (RST),
+        .SMP        (SMP),
+        .CMP        (CMP),
+        .LRN        (LRN),
+        .FSFD       (FSFD),
+        .INT        (INT),
+        .SEL        (SEL),
+        .PRE        (PRE),
+        .SH         (SH)
+    );
+
+endmodule

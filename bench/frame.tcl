@@ -79,8 +79,8 @@ set wr_singlescale
 set wr_vecnames
 save v(xslice.cmp) v(xslice.xpixel.bright) v(xslice.xpixel.xcompare.inp) v(xslice.xpixel.xcompare.inm)
 + v(xslice.rst) v(xslice.int) v(xslice.sh) v(rbl) v(xslice.xpixel.outc) v(xslice.xpixel.node)
-+ v(xslice.xpixel.xsfd.follower) v(xslice.xcolumn.hold) i(vpixel)
-[deck::search "tran 10n $stop 0 50n" $step 20.5e-6 $decide $vdd]
++ v(xslice.xcolumn.hold) i(vpixel)
+[deck::search "tran 10n $stop 0 50n" $step 20.05e-6 $decide $vdd]
 
 * Run the six frames at the code found
 resume
@@ -90,20 +90,15 @@ let sh = v(xslice.sh)
 let rbl = v(rbl)
 let outc = v(xslice.xpixel.outc)
 let node = v(xslice.xpixel.node)
-let sfdout = v(xslice.xpixel.xsfd.follower)
 let hold = v(xslice.xcolumn.hold)
 let ipix = i(vpixel)
-wrdata frames.txt rst integrate sh rbl outc node sfdout hold ipix
+wrdata frames.txt rst integrate sh rbl outc node hold ipix
 .endc"
 close $stream
 
 # Simulate
 set text [deck::run $deck [file join $folder frame.log]]
-set code [expr {int([deck::value $text code])}]
-puts "trim_code = $code"
-if {$code <= 0 || $code >= 31} {
-    error "trim code $code is at the end of its range"
-}
+deck::trim_code $text
 
 # Measure each frame
 set wave [waveform::read [file join $folder frames.txt]]

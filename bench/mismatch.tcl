@@ -10,7 +10,7 @@ set half [expr {$vdd / 2.0}]
 set pixels 8
 set step 21e-6
 set low 0.6e-6
-set decision 20.5e-6
+set decision 20.05e-6
 set checks {{low 37.5e-12 0} {high 62.5e-12 1}}
 
 # Step the photocurrent of every pixel while RST_N is low
@@ -85,19 +85,18 @@ resume
 [read_pixels $name $pixels]
 print [join $printed] ${name}_threshold"
 }
-puts $stream "meas tran last_strobe when v(xdie.cmp)=$half fall=[expr {$index}]"
+puts $stream "
+* Finish the run and time the last strobe
+resume
+meas tran last_strobe when v(xdie.cmp)=$half fall=$index"
 puts $stream ".endc"
 close $stream
 
 # Simulate
 set text [deck::run $deck [file join $folder mismatch.log]]
-set code [expr {int([deck::value $text code])}]
-puts "trim_code = $code"
-if {$code <= 0 || $code >= 31} {
-    error "trim code $code is at the end of its range"
-}
+deck::trim_code $text
 set strobe [expr {[deck::value $text last_strobe] - ($index - 1) * $step}]
-if {$strobe < 19.5e-6 || $strobe > $decision} {
+if {$strobe < 20e-6 || $strobe > 20.5e-6} {
     error "the last strobe ends [expr {$strobe * 1e6}] us into its step, outside its window"
 }
 

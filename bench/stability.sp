@@ -74,7 +74,7 @@ XCsample sample 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 Cwire out 0 10f
 
 * column hold cap, wire and seven idle pixels
-XChold col 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+XChold col 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Ccolumn col 0 40f
 Xidle1 vdd 0 col vref idle_pixel
 Xidle2 vdd 0 col vref idle_pixel

@@ -35,7 +35,7 @@ XM14 HOLD SH COL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XM15 HOLD sh_bar COL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * hold cap
-XC1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF
+XC1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, small enough for the CTIA to settle the column within the slot
 
 * output buffer
 XM16 VDD HOLD OUT VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a small Vgs, so OUT stays above 0.2 V with the hold node at 0.85 V

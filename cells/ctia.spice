@@ -9,10 +9,11 @@ XMtail3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XMtail4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* 20 um2 each for the offset budget. The wide, short shape keeps the pair in weak inversion, where
-* its gate shows the least capacitance to INN for that area.
-XMinref fold_left VREF tail VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMininn fold_right INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 6 um2 each. The pair's gate sets most of the INN capacitance, which sets the feedback factor while the
+* pixel is read, and a 20 um2 pair left the read 2 mV short of settling. The fold sources and the mirror
+* set most of the offset at any pair size.
+XMinref fold_left VREF tail VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMininn fold_right INN tail VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * fold sources, four VBP units each for 200 nA
 XMtopl1 fold_left VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -71,3 +71,37 @@ The last column names the run in this project that shows the fix, or says that t
      - Each mismatch sample is one ngspice session, the model bench runs four frames, and every rerun is
        counted.
      - The CI wall time on eight cores, printed by ``.ci/run`` and recorded in the README.
+
+A second reading of the plan found the three cases below. Each was checked with the shortest run that shows
+it, and the table says what that run found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 9
+     - high
+     - An auto frame after a forced-CTIA frame at 300 pA. OUTC has railed near 0.1 V, and the 1 us IDLE reset
+       does not bring it back. The ctia bench needs 1.2 us at tt and up to 1.6 us at ss_cold, so the level
+       check starts from a wrong level and can pick the CTIA again.
+     - IDLE is 12 cycles (3 us). The frame bench runs a forced-CTIA 300 pA frame and then an auto 300 pA frame.
+     - Row ``saturation_recovery`` (``frame.recovery_errors``) of ``signoff/pixel.toml`` at every corner.
+   * - 10
+     - medium
+     - Only single leaves would be extracted. A 0.2 fF coupling from RST onto INN in the assembled pixel moves
+       OUTC by about 32 mV, beyond the trim's reach, while every leaf passes on its own.
+     - The assembled pixel is to be drawn, checked and extracted as one block, and its extracted netlist is to
+       replace the estimated wire loads in the frame, dark, noise, linearity and fullwell benches.
+     - Not run yet: no layout exists. The item stands in ``signoff/pending``.
+   * - 11
+     - medium
+     - A forced-SFD frame at 10 pA. If FSFD falls a nanosecond before CMP at a pixel, D returns to 0 while the
+       latch is still open, and the pixel takes the CTIA.
+     - The controller holds FSFD high for the whole frame when FORCE_SFD is set, so it never moves near the
+       strobe.
+     - The forced-SFD frame of the ``frame`` bench, and the controller's co-simulation test.

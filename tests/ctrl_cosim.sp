@@ -27,7 +27,10 @@ RRST_N rst_n_source rst_n 1k
 CRST_N rst_n 0 20f
 
 RFORCE_CTIA force_ctia 0 1k
-RFORCE_SFD force_sfd 0 1k
+* FORCE_SFD rises in the middle of the first frame, so only the second frame may take it
+VFORCE_SFD force_sfd_source 0 PWL(0 0 50u 0 50.002u {vdd})
+RFORCE_SFD force_sfd_source force_sfd 1k
+CFORCE_SFD force_sfd 0 20f
 
 * Convert the inputs
 * The bridge has a single threshold, because a pass through UNKNOWN would clock the controller twice.
@@ -75,7 +78,7 @@ save v(rst) v(smp) v(cmp) v(lrn) v(fsfd) v(int) v(sel0) v(sel1) v(pre) v(sh)
 
 * Run one frame and the start of the next
 * A second tran or a reset in this session would hang, because libvvp runs only once per process.
-tran 10n 98u
+tran 10n 115u
 rusage trantime
 
 * Find the edges of the first frame at half supply
@@ -100,8 +103,11 @@ meas tran sel1_rise when v(sel1)=0.9 rise=1
 meas tran int_rise when v(int)=0.9 rise=1 td=3u
 meas tran next_rst_fall when v(rst)=0.9 fall=3
 
-* Check that FSFD stays low
+* Check FSFD in both frames
 meas tran fsfd_max max v(fsfd) from=3u to=93u
+meas tran fsfd_rise when v(fsfd)=0.9 rise=1
+meas tran second_cmp_rise when v(cmp)=0.9 rise=2
+meas tran fsfd_min min v(fsfd) from=95u to=114u
 .endc
 
 .end

@@ -98,6 +98,7 @@ set checks [list \
     [list "SEL\[1\] rises after the next precharge"   sel1_rise     sel0_fall  $cycle                  2e-9] \
     [list "READ lasts 24.0 us"                        int_rise      int_fall   [expr {96 * $cycle}]    2e-9] \
     [list "frame lasts 92.5 us"                       next_rst_fall rst_fall   [expr {370 * $cycle}]   2e-9] \
+    [list "FSFD rises as the forced frame starts"     fsfd_rise     int_rise   0                       2e-9] \
 ]
 
 foreach row $checks {
@@ -125,13 +126,24 @@ foreach row $checks {
     }
 }
 
-# Check that FSFD stays low without FORCE_SFD
+# Check that FSFD stays low in the frame that started without FORCE_SFD
 if {![dict exists $values fsfd_max]} {
     fail "FSFD stays low (missing fsfd_max)"
 } elseif {[dict get $values fsfd_max] < 0.1} {
     pass [format "FSFD stays low: at most %.3f V" [dict get $values fsfd_max]]
 } else {
     fail [format "FSFD stays low: reached %.3f V" [dict get $values fsfd_max]]
+}
+
+# Check that FSFD stays high over the strobe of the forced frame
+if {![dict exists $values fsfd_min] || ![dict exists $values second_cmp_rise]} {
+    fail "FSFD holds through the forced strobe (missing fsfd_min or second_cmp_rise)"
+} elseif {[dict get $values second_cmp_rise] > 113.5e-6 || [dict get $values fsfd_min] < 1.7} {
+    fail [format "FSFD holds through the forced strobe: fell to %.3f V, strobe at %.3f us" \
+        [dict get $values fsfd_min] [expr {[dict get $values second_cmp_rise] * 1e6}]]
+} else {
+    pass [format "FSFD holds through the forced strobe at %.3f us: at least %.3f V" \
+        [expr {[dict get $values second_cmp_rise] * 1e6}] [dict get $values fsfd_min]]
 }
 
 finish

@@ -5,6 +5,8 @@ namespace import ::tcltest::*
 configure -verbose {start pass fail error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 source [file join $root bench lib frames.tcl]
 source [file join $root bench lib deck.tcl]
 
@@ -23,14 +25,14 @@ proc shape {points time} {
 
 # Write one synthetic frame as ngspice's wrdata would
 proc write_frame {path args} {
-    set options [dict merge {sfd 0 late_slope -2.5e3 hold_offset 0.2e-3 current -0.4e-6} $args]
+    set options [dict merge {sfd 0 late_slope -2.5e3 hold_offset 0.2e-3 current -0.4e-6 read_step 0} $args]
     set high 1.8
     set shapes [dict create \
         rst [list 0 $high 1.0e-6 $high 1.05e-6 0 17.25e-6 0 17.3e-6 $high 18.25e-6 $high 18.35e-6 0] \
         int [list 0 $high 66.25e-6 $high 66.35e-6 0] \
         sh [list 0 0 66.5e-6 0 66.55e-6 $high 69.0e-6 $high 69.05e-6 0 71.5e-6 0 71.55e-6 $high 72.0e-6 $high 72.05e-6 0] \
         rbl [list 0 [expr {[dict get $options sfd] ? $high : 0}] 91e-6 [expr {[dict get $options sfd] ? $high : 0}]] \
-        outc [list 0 1.2 18.3e-6 1.2 58.3e-6 [expr {1.2 - 5e3 * 40e-6}] 66.3e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6}] 91e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6}]] \
+        outc [list 0 1.2 18.3e-6 1.2 58.3e-6 [expr {1.2 - 5e3 * 40e-6}] 66.3e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6}] 66.4e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6}] 66.45e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6 + [dict get $options read_step]}] 91e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6 + [dict get $options read_step]}]] \
         node [list 0 0 18.3e-6 0 66.3e-6 [expr {3e3 * 48e-6}] 91e-6 [expr {3e3 * 48e-6}]]]
     # Start the level check 3 us in, after a whole IDLE
     set shift 2e-6
@@ -42,14 +44,13 @@ proc write_frame {path args} {
         dict set shapes $name $points
     }
     set stream [open $path w]
-    puts $stream "time rst int sh rbl outc node sfdout hold ipix"
+    puts $stream "time rst int sh rbl outc node hold ipix"
     for {set step 0} {$step <= 1860} {incr step} {
         set time [expr {$step * 50e-9}]
         set row [list $time]
         foreach name {rst int sh rbl outc node} {
             lappend row [shape [dict get $shapes $name] $time]
         }
-        lappend row [expr {[shape [dict get $shapes node] $time] + 0.9}]
         if {[dict get $options sfd]} {
             set final [expr {[shape [dict get $shapes node] $time] + 0.9}]
             set hold [expr {$time < 68.55e-6 ? 1.2 : $final + 0.3 * exp(-($time - 68.55e-6) / 0.5e-6)}]
@@ -157,8 +158,14 @@ test settling-garbled {settling needs exactly three samples} -body {
 test frame-timing {the frame windows follow the edges} -body {
     set wave [waveform::read [file join $folder ctia.txt]]
     set frame [lindex [frames::split $wave 1.8] 0]
-    lmap key {level integrate read sample} {format %.3f [expr {[dict get $frame $key] * 1e6}]}
-} -result {3.025 20.300 68.300 71.025}
+    lmap key {level integrate read track sample} {format %.3f [expr {[dict get $frame $key] * 1e6}]}
+} -result {3.025 20.300 68.300 68.525 71.025}
+
+test frame-ctia-pedestal {a CTIA step before its slot tracks is not a read error} -body {
+    set wave [waveform::read [write_frame [file join $folder pedestal.txt] read_step -3e-3]]
+    set figures [frames::measure $wave [lindex [frames::split $wave 1.8] 0] 1.8]
+    format %.3f [dict get $figures read_error_mv]
+} -result 0.200
 
 test frame-no-current {a pixel supply that delivers nothing fails} -body {
     set wave [waveform::read [write_frame [file join $folder dead.txt] current 0.0]]
@@ -184,6 +191,18 @@ test range-errors-length {a missing frame fails} -body {
     frames::range_errors [list [dict create sfd 1]] {1 0}
 } -returnCodes error -match glob -result {*1 frames measured for 2 expected}
 
+test trim-code {a trim code inside its range is read and printed} -body {
+    deck::trim_code "try = 1.6e+01\ncode = 1.500000e+01"
+} -output "trim_code = 15\n" -result 15
+
+test trim-code-ends {a trim code at either end of its range fails} -body {
+    list [catch {deck::trim_code "code = 0.0"} first] [catch {deck::trim_code "code = 3.1e+01"} last] $first $last
+} -output "trim_code = 0\ntrim_code = 31\n" -result {1 1 {trim code 0 is at the end of its range} {trim code 31 is at the end of its range}}
+
+test trim-code-garbled {a trim code that is not a whole number fails} -body {
+    deck::trim_code "code = 15.5"
+} -returnCodes error -match glob -result {*not a whole number}
+
 test wrong-picks-both-orders {wrong picks are counted for either wanted range} -body {
     list [frames::wrong_picks {1.8 0.0 1.7 0.1} 0.9 1] [frames::wrong_picks {0.1 1.7 0.0 1.8} 0.9 1] \
         [frames::wrong_picks {1.8 0.0 1.7 0.1} 0.9 0] [frames::wrong_picks {0.0 0.0 0.0 1.8} 0.9 0]
@@ -200,6 +219,10 @@ test printed-value {a printed value is read by its name} -body {
 test printed-value-missing {a value that was not printed fails} -body {
     deck::value "try = 1.6e+01" code
 } -returnCodes error -match glob -result {*no value for code}
+
+test printed-value-plot {a value printed with its plot's name is read} -body {
+    deck::value "tran1.low_decision3 = 1.7999e+00" low_decision3
+} -result 1.7999e+00
 
 test printed-value-garbled {a garbled value fails} -body {
     deck::value "code = failed" code

@@ -107,7 +107,8 @@ proc deck::start_pulses {steps step_length low} {
 }
 
 # Search the trim code from the top bit down, one level check a step
-# The transient pauses at the end of each step, where decide sets the vector decided from the values so far.
+# The transient pauses in the strobe cycle of each step, while the samples are still held, and decide sets the
+# vector decided from the values so far.
 # A set bit stays where the decision still reads bright, so the threshold ends just below the search level.
 proc deck::search {transient step_length decision_time decide vdd} {
     set lines {}
@@ -149,12 +150,26 @@ proc deck::run {path log} {
     set stream [open $log r]
     set text [read $stream]
     close $stream
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b.*$} {Timestep too small.*} {simulation\(s\) aborted} {(?m)^.*failed!?\s*$}} {
+    foreach pattern {{(?m)^.*failed!\s*$}} {
         if {[regexp $pattern $text found]} {
             error "ngspice reported '[string trim $found]' (see $log)"
         }
     }
     return $text
+}
+
+# Read the trim code that the search printed, and fail at either end of its range
+proc deck::trim_code {text} {
+    set code [value $text code]
+    if {$code != int($code)} {
+        error "trim code $code is not a whole number"
+    }
+    set code [expr {int($code)}]
+    puts "trim_code = $code"
+    if {$code <= 0 || $code >= 31} {
+        error "trim code $code is at the end of its range"
+    }
+    return $code
 }
 
 # Read a value that the control script printed

@@ -21,6 +21,7 @@ proc frames::split {wave vdd} {
     set resets [waveform::crossings $wave rst $half fall]
     set reads [waveform::crossings $wave int $half fall]
     set holds [waveform::crossings $wave sh $half fall]
+    set tracks [waveform::crossings $wave sh $half rise]
     set end [lindex [waveform::column $wave time] end]
     set found {}
     foreach read_start $reads {
@@ -48,10 +49,19 @@ proc frames::split {wave vdd} {
         if {$sample eq "" || $sample > $read_start + $read} {
             error "frame reading at $read_start has no hold edge in its read"
         }
+        set track {}
+        foreach time $tracks {
+            if {$time > $read_start && $time < $sample} {
+                set track $time
+            }
+        }
+        if {$track eq ""} {
+            error "frame reading at $read_start has no track edge before its hold"
+        }
         if {$read_start + $read > $end} {
             error "frame reading at $read_start ends after the run"
         }
-        lappend found [dict create level $level integrate $integrate read $read_start sample $sample \
+        lappend found [dict create level $level integrate $integrate read $read_start track $track sample $sample \
             start [expr {$level - $idle}] stop [expr {$read_start + $read}]]
     }
     if {[llength $found] == 0} {
@@ -89,13 +99,16 @@ proc frames::measure {wave frame vdd} {
     }
 
     # Compare the hold cap with the level the pixel reads out
-    # A CTIA keeps its integrated level on Cint, which the read can only disturb, so that level is OUTC as
-    # integration ends. An SFD's level is where the column settles, so it is extrapolated from the hold.
+    # A CTIA keeps its level on Cint, which the read can only disturb, so that level is OUTC just before its
+    # slot starts to track. The pedestal of S1 opening at the end of integration is then part of the pixel's
+    # offset, as the SH pedestal is the column's. An SFD's level is where the column settles, so it is
+    # extrapolated from the hold.
     if {$sfd} {
         set error_mv [expr {[settling [lmap time [list [expr {$sample - 2 * $spacing}] [expr {$sample - $spacing}] $sample] \
             {waveform::at $wave hold $time}]] * 1e3}]
     } else {
-        set error_mv [expr {abs([waveform::at $wave hold $sample] - [waveform::at $wave outc $stop]) * 1e3}]
+        set before [expr {[dict get $frame track] - $before_hold}]
+        set error_mv [expr {abs([waveform::at $wave hold $sample] - [waveform::at $wave outc $before]) * 1e3}]
     }
 
     return [dict create sfd $sfd slope_ratio [expr {$late / $early}] power_uw [expr {$power * 1e6}] read_error_mv $error_mv]

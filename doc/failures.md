@@ -46,3 +46,73 @@ now sits in its own n-well tied to COL, and the start gain is 0.98.
 
 VBP and VBPC carried 1 pF of decoupling plus the pixel gate loads at 200 nA, and settled slowly after power-up.
 The decoupling is now 0.5 pF.
+
+## Phase margin read high through a VREF probe
+
+The first stability bench injected its test signal on VREF and read the phase margin 5 degrees high in reset
+and 18 degrees high while integrating, because the tail node couples into INN. The bench now takes the
+return ratio from the INN and OUT pin impedance matrix, which matched a Tian probe on the input gate within
+0.1 degree.
+
+## Loop gain of -1 dB in reset
+
+Breaking the loop at the INN and OUT voltages gave a loop gain of -1 dB in reset, because the closed reset
+switch ties the two pins together. The impedance-matrix method fixed this too.
+
+## Cint read 4.6 fF in the noise bench
+
+Every copy of the front end in the noise bench had a detector source with an AC value of 1. The AC source now
+sits on the pixel under test alone.
+
+## Pedestal changed with the time step
+
+The reset pedestal read -4.5 mV at a 10 ns step and -3.1 mV when converged. The dark and linearity decks set
+`trtol=0.05`.
+
+## Dark drift of 605 e- from gmin
+
+At ngspice's default gmin, the conductance across every junction leaked 0.42 pA into INN and gave 605 e- of
+dark drift at ff_hot. The dark deck sets gmin to 1e-15 S, so the leakage it shows is the kit's diode model.
+
+## PMOS cascode without headroom at ss_cold
+
+A W=2 L=0.5 PMOS cascode left about 50 mV across itself at ss_cold with OUT at 1.2 V. A W=1 L=2 cascode at four
+times the unit density fixed it.
+
+## Tail node capacitance cost 4 degrees
+
+A W=5 L=4 input pair near threshold put about 70 fF on the tail node. A W=10 L=2 pair in weak inversion
+fixed it.
+
+## Reset without the sampling caps had 36 degrees of margin
+
+The controller first opened the sampling switches for the strobe cycle while RST was already high, so the
+CTIA sat in unity feedback with only its wire load, at 36 degrees of phase margin. The mid-frame reset now
+starts one cycle after the strobe, with the sampling caps back on OUTC, at 72 degrees.
+
+## Early slope of dim CTIA frames read high
+
+The sampling caps loaded OUTC while the CTIA integrated, so its loop settled the reset pedestal with a time
+constant of about 0.6 us. The first 4 us window after reset release then held part of that step, and a 10 pA
+frame showed an end slope ratio of 0.45. SMP now takes the sampling caps off OUTC while the CTIA integrates and
+is read, and keeps them on through every reset.
+
+## A saturated CTIA needed more than the 1 us IDLE
+
+After a frame in which the CTIA railed, it needs 1.2 us at tt and up to 1.6 us at ss_cold to reset, and DET
+needs 1.4 us at ss_cold to return. With a 1 us IDLE the next level check starts from a wrong level. IDLE is
+now 12 cycles (3 us), and the frame bench runs an auto 300 pA frame after a forced-CTIA 300 pA frame.
+
+## CTIA read left 2 to 6 mV unsettled
+
+While the pixel is read, S1 is open and the CTIA's feedback factor is Cint over Cint plus the INN capacitance,
+about 0.13 with a 20 um2 input pair rather than the 0.5 that the plan assumed. With the sampling caps and a
+100 fF hold cap on COL, a 62.5 pA frame read 6.6 mV away from its level after the 2.5 us slot. SMP now takes
+the sampling caps off OUTC during the read, the hold cap is 50 fF, and the input pair is 3/2, which raises
+the feedback factor to about 0.25 and the read loop's crossover from 230 kHz to 620 kHz.
+
+## Threshold code near the top of its range
+
+With 9.2 fF of effective Cint the CTIA level at 50 pA after 16 us is about 86 mV at tt, not 71 mV, and the
+trim search landed on code 23 to 27 at tt, which left too little range for ff_hot and mismatch. The thdac
+resistor legs are now 62 um, which puts the tt level near mid code.

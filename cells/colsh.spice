@@ -21,11 +21,11 @@ XM7f load_drain VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 
 * load switch, closed while RBL is high
 * Switch the drain rather than the gate, so the shared VBP line takes no kick when RBL toggles.
-XM8 COL rbl_bar load_drain VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop at 0.3 uA, so the load keeps its headroom
+XM8 COL rbl_bar load_drain VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so its leakage while off does not load the CTIA's read
 
 * precharge to VREF
-XM9 COL PRE VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the column well within the 250 ns cycle
-XM10 COL pre_bar VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9 COL PRE VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the column within the cycle and leaks little while off
+XM10 COL pre_bar VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM11 HOLD PRE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM12 HOLD pre_bar VREF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM13 RBL PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls RBL to the CTIA level

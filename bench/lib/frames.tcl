@@ -10,6 +10,7 @@ namespace eval frames {
     variable settle 1e-6
     variable before_hold 10e-9
     variable spacing 250e-9
+    variable edge_guard 20e-9
 }
 
 # Cut the run into frames by the RST and INT edges of the pixel
@@ -76,17 +77,19 @@ proc frames::measure {wave frame vdd} {
     variable settle
     variable before_hold
     variable spacing
+    variable edge_guard
     set sample [expr {[dict get $frame sample] - $before_hold}]
     set sfd [expr {[waveform::at $wave rbl $sample] > $vdd / 2.0}]
     set integrator [expr {$sfd ? "node" : "outc"}]
 
     # Compare the end slope with the early one
+    # The late window stops just before INT falls, because S1 and S2 start to open as the edge begins.
     set integrate [dict get $frame integrate]
-    set stop [dict get $frame read]
+    set finish [expr {[dict get $frame read] - $edge_guard}]
     set early [expr {([waveform::at $wave $integrator [expr {$integrate + $settle + $window}]] \
         - [waveform::at $wave $integrator [expr {$integrate + $settle}]]) / $window}]
-    set late [expr {([waveform::at $wave $integrator $stop] \
-        - [waveform::at $wave $integrator [expr {$stop - $window}]]) / $window}]
+    set late [expr {([waveform::at $wave $integrator $finish] \
+        - [waveform::at $wave $integrator [expr {$finish - $window}]]) / $window}]
     if {$early == 0.0} {
         error "the $integrator slope after reset is zero"
     }

@@ -25,12 +25,12 @@ CWSELS SELS VSS 1.5f
 .ends pixel
 
 * Load the shared lines as an idle pixel does
-* Its select switches and range-bit driver are held open, and its comparator samples VTH with the others
-.subckt pixel_idle VDD VSS VREF VTH SMP SMPB COL RBL VBN VBNC VBPC VBP
+* Its select switches and range-bit driver are held open, its SFD resets with the others, and its comparator
+* samples VTH with them. Its CTIA output is taken at VREF.
+.subckt pixel_idle VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP
 XSELCN VREF VSS COL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSELCP VREF VDD COL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSELSN COL VSS VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSELSP COL VDD VREF COL sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSFD VDD VSS NODE VRS RST VSS COL sfd
 XRBLP RBL VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRBLN RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSAMPLEN VTH SMP SAMPLE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

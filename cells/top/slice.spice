@@ -63,13 +63,13 @@ XLINES VDD VSS RSTI SMPI CMPI LRNI FSFDI INTI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5
 XPIXEL VDDPIX VSS DET VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL0 COL RBL VBN VBNC VBPC VBP pixel
 
 * Load the column with seven idle pixels
-XIDLE1 VDD VSS VREF VTH SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE2 VDD VSS VREF VTH SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE3 VDD VSS VREF VTH SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE4 VDD VSS VREF VTH SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE5 VDD VSS VREF VTH SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE6 VDD VSS VREF VTH SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE7 VDD VSS VREF VTH SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE1 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE2 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE3 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE4 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE5 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE6 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE7 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
 
 * Read the column
 XCOLUMN VDD VSS COL RBL PRE SH VBP VBN OUT VREF colsh

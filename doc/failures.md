@@ -116,3 +116,18 @@ the feedback factor to about 0.25 and the read loop's crossover from 230 kHz to 
 With 9.2 fF of effective Cint the CTIA level at 50 pA after 16 us is about 86 mV at tt, not 71 mV, and the
 trim search landed on code 23 to 27 at tt, which left too little range for ff_hot and mismatch. The thdac
 resistor legs are now 62 um, which puts the tt level near mid code.
+
+## Column leakage shifted the CTIA's read
+
+While the pixel is read, INN floats and the CTIA's closed-loop output resistance is about 1 MOhm, so any DC
+current on COL shifts the level that it holds. The off column-load switch and precharge switches of colsh,
+at L = 0.15 um, and the idle pixels' SFD select switches, modelled with a fixed voltage behind them, leaked
+enough into COL to shift a 62.5 pA read by 1 mV at tt and 50 mV at ff_hot. The colsh switches on COL are now
+L = 0.5 um, and each idle pixel holds a real sfd, whose follower floats as it does in the array. The
+ff_hot shift fell to under 2 mV.
+
+## SFD slope read through the end-of-integration edge
+
+The frame bench first took the late slope up to the INT edge, where S1 and S2 already start to open. Their
+charge injection on NODE made the slope of a 10 pA SFD frame read negative at ff_hot. The late window now ends
+20 ns before INT falls.

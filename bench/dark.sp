@@ -1,9 +1,5 @@
 CTIA dark drift over 48 us
 
-* ngspice puts gmin across every junction, which alone would read as about 0.8 pA into INN.
-* Lower it so the drift comes from the kit's junction and channel leakage.
-.option gmin=1e-15
-
 * The default truncation tolerance misjudges the reset charge injection by up to 40%.
 .option trtol=0.05
 

@@ -131,3 +131,10 @@ ff_hot shift fell to under 2 mV.
 The frame bench first took the late slope up to the INT edge, where S1 and S2 already start to open. Their
 charge injection on NODE made the slope of a 10 pA SFD frame read negative at ff_hot. The late window now ends
 20 ns before INT falls.
+
+## One mismatch sample integrated at half rate
+
+In one mismatch sample at tt, every pixel's CTIA integrated 50 pA at about half its rate, so the die-median trim
+search ran to code 0. At ngspice's default gmin of 1e-12 S across every junction, about 24 pA left INN and DET
+in that sample. With gmin at 1e-15 S the same sample integrates at the full rate, so every run now uses 1e-15 S
+and the leakage that remains is the kit's own.

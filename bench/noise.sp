@@ -1,5 +1,9 @@
 CTIA input-referred noise from .noise plus kTC
 
+* Return gmin to ngspice's default, because the operating point at ss_cold does not converge at 1e-15 S and
+* junction leakage does not enter a noise estimate.
+.option gmin=1e-12
+
 .param reset_level=1
 
 * supplies and references

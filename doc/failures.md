@@ -138,3 +138,8 @@ In one mismatch sample at tt, every pixel's CTIA integrated 50 pA at about half 
 search ran to code 0. At ngspice's default gmin of 1e-12 S across every junction, about 24 pA left INN and DET
 in that sample. With gmin at 1e-15 S the same sample integrates at the full rate, so every run now uses 1e-15 S
 and the leakage that remains is the kit's own.
+
+## Noise operating point at ss_cold
+
+At a gmin of 1e-15 S the noise bench's operating point did not converge at ss_cold. Junction leakage does not
+enter a noise estimate, so that deck alone returns to ngspice's default gmin.

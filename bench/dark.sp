@@ -53,7 +53,7 @@ XCsample out 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 Cwire out 0 10f
 
 * column hold cap and wire
-XChold col 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+XChold col 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Ccolumn col 0 40f
 
 .control

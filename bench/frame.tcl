@@ -22,7 +22,11 @@ set frames {
     {300e-12 0 0 1 "300 pA auto after a railed CTIA"}
 }
 set judged 6
+
+# Time the run
+# A frame is 370 clock cycles and its READ starts after 274 of them.
 set period 92.5e-6
+set read 68.5e-6
 set step 21e-6
 set low 0.6e-6
 set start [expr {5 * $step + $low}]
@@ -67,6 +71,14 @@ puts $stream [deck::controller $folder [deck::start_pulses 5 $step $low] [frame_
 puts $stream "XSLICE vdd 0 vddpix det vref vrs trim0 trim1 trim2 trim3 trim4"
 puts $stream "+ rsti smpi cmpi lrni fsfdi inti sel0i sel1i sel2i sel3i sel4i sel5i sel6i sel7i prei shi rbl out slice"
 puts $stream "COUT out 0 1p"
+
+# Resolve the first read slot of each frame
+set windows {}
+for {set index 0} {$index < [llength $frames]} {incr index} {
+    set begin [expr {$start + $index * $period + $read}]
+    lappend windows [list [expr {$begin - 0.1e-6}] [expr {$begin + 3.1e-6}]]
+}
+puts $stream [deck::time_points $windows 20e-9]
 set decide "
 let bright = v(xslice.xpixel.bright)
 let sampled = v(xslice.xpixel.xcompare.inp)

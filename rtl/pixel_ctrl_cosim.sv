@@ -2,8 +2,10 @@
 
 `timescale 1ns / 1ns
 
-module pixel_ctrl_cosim (
-    input  logic [3:0]  inputs,
+module pixel_ctrl_cosim #(
+    parameter int CLOCK_HALF_NS = 125
+) (
+    input  logic [2:0]  inputs,
     output logic [15:0] outputs
 );
 
@@ -11,10 +13,16 @@ module pixel_ctrl_cosim (
     logic RST, SMP, CMP, LRN, FSFD, INT, PRE, SH;
     logic [7:0] SEL;
 
+    // Run the 4 MHz clock inside the co-simulation
+    // The clock never reaches the analog lines, and an analog clock would cost the transient four breakpoints
+    // a cycle, so only the controller's outputs cross into ngspice.
+    initial CLK = 1'b0;
+    always #(CLOCK_HALF_NS) CLK = ~CLK;
+
     // Split and pack the vectors
     // The Icarus shim maps the first pin of a d_cosim vector to the most significant bit, so each
     // concatenation below lists the pins in the order of the instance line.
-    assign {CLK, RST_N, FORCE_CTIA, FORCE_SFD} = inputs;
+    assign {RST_N, FORCE_CTIA, FORCE_SFD} = inputs;
     assign outputs = {RST, SMP, CMP, LRN, FSFD, INT, SEL, PRE, SH};
 
     pixel_ctrl controller (

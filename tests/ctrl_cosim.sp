@@ -17,11 +17,8 @@ CWIRE out 0 50f
 * Supply
 VDD vdd 0 {vdd}
 
-* Clock, reset and force pins
-VCLK clk_source 0 PULSE(0 {vdd} 125n 2n 2n 123n 250n)
-RCLK clk_source clk 1k
-CCLK clk 0 20f
-
+* Reset and force pins
+* The controller's 4 MHz clock runs inside the co-simulation, with rising edges at odd multiples of 125 ns.
 VRST_N rst_n_source 0 PWL(0 0 1u 0 1.002u {vdd})
 RRST_N rst_n_source rst_n 1k
 CRST_N rst_n 0 20f
@@ -33,16 +30,16 @@ RFORCE_SFD force_sfd_source force_sfd 1k
 CFORCE_SFD force_sfd 0 20f
 
 * Convert the inputs
-* The bridge has a single threshold, because a pass through UNKNOWN would clock the controller twice.
-AIN [clk rst_n force_ctia force_sfd] [clk_d rst_n_d force_ctia_d force_sfd_d] to_digital
+* The bridge has a single threshold, so no input passes through UNKNOWN on its way to the controller.
+AIN [rst_n force_ctia force_sfd] [rst_n_d force_ctia_d force_sfd_d] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * Run the controller
 * Start ngspice from the repository root, because Icarus opens the vvp file relative to the working directory.
 * The first pin of each vector is its most significant bit:
-*   inputs[3:0]    CLK RST_N FORCE_CTIA FORCE_SFD
+*   inputs[2:0]    RST_N FORCE_CTIA FORCE_SFD
 *   outputs[15:0]  RST SMP CMP LRN FSFD INT SEL[7] SEL[6] SEL[5] SEL[4] SEL[3] SEL[2] SEL[1] SEL[0] PRE SH
-ACTRL [clk_d rst_n_d force_ctia_d force_sfd_d]
+ACTRL [rst_n_d force_ctia_d force_sfd_d]
 + [rst_d smp_d cmp_d lrn_d fsfd_d int_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d sh_d]
 + controller
 .model controller d_cosim simulation="ivlng" sim_args=["build/rtl/pixel_ctrl.vvp"]

@@ -56,8 +56,23 @@ proc deck::detector {name node current} {
         "R$name $node vref 100G"] "\n"]
 }
 
+# Force a time point every pitch through each window
+# Every corner of a PWL source is a breakpoint, where ngspice shortens its step. At the 50 ns maximum step alone,
+# OUTC at the start of a read came out 0.25 mV below a run at a 4 ns step, as it settles from S1 opening.
+proc deck::time_points {windows pitch} {
+    set points {0 0}
+    foreach window $windows {
+        lassign $window begin end
+        for {set time $begin} {$time < $end} {set time [expr {$time + $pitch}]} {
+            lappend points [format %.9g $time] 0
+        }
+    }
+    return "VPOINTS points 0 PWL([join $points])\nRPOINTS points 0 1meg"
+}
+
 # Run the controller in d_cosim behind bridges
-# CLK, RST_N and the force pins are real edges through 1 kOhm into one adc bridge
+# RST_N and the force pins are real edges through 1 kOhm into one adc bridge. The 4 MHz clock runs inside the
+# co-simulation, and its rising edges fall at odd multiples of 125 ns.
 # ngspice lowers the case of sim_args, so the compiled controller is linked into the run folder by a lower-case name
 proc deck::controller {folder start force_ctia force_sfd} {
     variable root
@@ -68,9 +83,6 @@ proc deck::controller {folder start force_ctia force_sfd} {
     file delete [file join $folder controller.vvp]
     file link -symbolic [file join $folder controller.vvp] $compiled
     return [join [list \
-        "VCLOCK clock_source 0 PULSE(0 {vdd} 125n 2n 2n 123n 250n)" \
-        "RCLOCK clock_source clock 1k" \
-        "CCLOCK clock 0 20f" \
         "VSTART start_source 0 $start" \
         "RSTART start_source start 1k" \
         "CSTART start 0 20f" \
@@ -80,9 +92,9 @@ proc deck::controller {folder start force_ctia force_sfd} {
         "VFORCESFD force_sfd_source 0 $force_sfd" \
         "RFORCESFD force_sfd_source force_sfd 1k" \
         "CFORCESFD force_sfd 0 20f" \
-        "AINPUTS \[clock start force_ctia force_sfd\] \[clock_d start_d force_ctia_d force_sfd_d\] to_digital" \
+        "AINPUTS \[start force_ctia force_sfd\] \[start_d force_ctia_d force_sfd_d\] to_digital" \
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}" \
-        "ACONTROL \[clock_d start_d force_ctia_d force_sfd_d\]" \
+        "ACONTROL \[start_d force_ctia_d force_sfd_d\]" \
         "+ \[rst_d smp_d cmp_d lrn_d fsfd_d int_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d sh_d\]" \
         "+ controller" \
         ".model controller d_cosim simulation=\"ivlng\" sim_args=\[\"controller.vvp\"\]" \

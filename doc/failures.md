@@ -143,3 +143,19 @@ and the leakage that remains is the kit's own.
 
 At a gmin of 1e-15 S the noise bench's operating point did not converge at ss_cold. Junction leakage does not
 enter a noise estimate, so that deck alone returns to ngspice's default gmin.
+
+## Command benches timed out in CI
+
+The first command benches drove the controller's clock as an analog pulse. Its four corners a cycle were
+breakpoints, so the transient took about 70 time points every 250 ns, and a frame run needed 15 minutes of one
+core at tt. Where CI's runs shared fewer cores, the frame and mismatch benches passed their time-outs before
+they finished. The 4 MHz clock now runs inside the co-simulation, so the transient steps only at the
+controller's output edges and at the RST_N and force pins. A frame run at tt takes under 4 minutes.
+
+## Read error changed with the time step
+
+With the clock out of the transient, the read error of the CTIA frames at tt rose from 0.13 mV to 0.31 mV at
+the same 50 ns maximum step. OUTC is still settling from S1 opening when the read starts, and a run at a 4 ns
+step put it 0.25 mV higher at that instant. The frame bench now forces a time point every 20 ns through the
+first read slot of each frame, and the read error of the 10 pA frame is 0.006 mV, against 0.014 mV at the 4 ns
+step.

@@ -56,7 +56,7 @@ FORCE_CTIA holds LRN low for the whole frame, and FORCE_SFD holds FSFD high for 
 ## Results
 
 Every figure below comes from one CI run of `signoff run signoff/pixel.toml` (`.ci/run` on a clean clone,
-8 cores, 1005 s of wall time). Every block was simulated from its schematic with estimated wire loads, because
+held to 2 cores, 1509 s of wall time). Every block was simulated from its schematic with estimated wire loads, because
 no block is drawn yet. A figure is the worst over the frames, ramps or mismatch samples that its bench runs at
 that corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and
 ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
@@ -76,7 +76,7 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 | pm_reset | stability | at least 60 deg | 76.5 deg | 77.7 deg | 75.2 deg | met |
 | pm_integrate | stability | at least 60 deg | 74.7 deg | 72.8 deg | 76.6 deg | met |
 | bias_startup | startup | at most 100 us | 5.1 us | 9.9 us | 2.3 us | met |
-| read_settling (own row) | frame | at most 0.3 mV at tt | 0.126 mV | | | met |
+| read_settling (own row) | frame | at most 0.3 mV at tt | 0.074 mV | | | met |
 | saturation_recovery (own row) | frame | 0 wrong frames | 0 | 0 | 0 | met |
 | model_agreement, range_step | model | 2% | | | | not built |
 | ctrl_bench, ctrl_reset | logic | 0 | | | | not built |
@@ -91,7 +91,7 @@ The noise row is open. The reset noise that the CTIA leaves on its 64 fF input n
 so the row needs the reset level sampled and subtracted, or a much smaller input node. Every open
 item, with its figure or the part that is missing, is listed in `signoff/pending`.
 
-Two figures of the same run fall outside rows. At ff_hot the CTIA frames read up to 1.57 mV away from their
+Two figures of the same run fall outside rows. At ff_hot the CTIA frames read up to 1.32 mV away from their
 level, because OUTC is still moving after S1 opens when its slot starts to track, and the pixel draws up to
 1.19 uW there.
 
@@ -110,6 +110,7 @@ explained in `doc/failures.md`.
 | RST in INTEGRATION | cycles 0 to 3 | cycles 1 to 4, after the strobe | the CTIA in reset needs the sampling caps for its phase margin |
 | SMP | high except around the strobe | high only in IDLE, the level check and the resets | the CTIA's loop settles fast while it integrates and is read |
 | FSFD | high for the strobe | high for the whole forced frame | FSFD never moves near the strobe, whatever the line skew |
+| controller in the benches | CLK, RST_N and the force pins driven by the bench | RST_N and the force pins, with the 4 MHz clock inside the co-simulation | an analog clock put four breakpoints in every cycle, and the frame and mismatch runs took four times as long |
 
 ## Using it
 

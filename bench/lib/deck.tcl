@@ -73,6 +73,8 @@ proc deck::time_points {windows pitch} {
 # Run the controller in d_cosim behind bridges
 # RST_N and the force pins are real edges through 1 kOhm into one adc bridge. The 4 MHz clock runs inside the
 # co-simulation, and its rising edges fall at odd multiples of 125 ns.
+# The Icarus shim prints "time reversal" when ngspice retakes a step after the controller has run ahead to an
+# output edge. The shim then waits for ngspice, and the output edge keeps the time the controller gave it.
 # ngspice lowers the case of sim_args, so the compiled controller is linked into the run folder by a lower-case name
 proc deck::controller {folder start force_ctia force_sfd} {
     variable root

@@ -228,4 +228,16 @@ test printed-value-garbled {a garbled value fails} -body {
     deck::value "code = failed" code
 } -returnCodes error -match glob -result {*no value for code}
 
+test time-points {each window gets a corner every pitch, and no more} -body {
+    deck::time_points {{1e-6 1.1e-6} {2e-6 2.05e-6}} 20e-9
+} -result "VPOINTS points 0 PWL(0 0 1e-06 0 1.02e-06 0 1.04e-06 0 1.06e-06 0 1.08e-06 0 2e-06 0 2.02e-06 0 2.04e-06 0)\nRPOINTS points 0 1meg"
+
+test time-points-overlap {windows out of order fail} -body {
+    deck::time_points {{2e-6 3e-6} {2.5e-6 4e-6}} 20e-9
+} -returnCodes error -match glob -result {*not a rising pair*}
+
+test time-points-garbled {a garbled window fails} -body {
+    deck::time_points {{1e-6 soon}} 20e-9
+} -returnCodes error -match glob -result {*not a rising pair*}
+
 cleanupTests

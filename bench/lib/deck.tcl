@@ -61,11 +61,17 @@ proc deck::detector {name node current} {
 # OUTC at the start of a read came out 0.25 mV below a run at a 4 ns step, as it settles from S1 opening.
 proc deck::time_points {windows pitch} {
     set points {0 0}
+    set last 0
     foreach window $windows {
         lassign $window begin end
-        for {set time $begin} {$time < $end} {set time [expr {$time + $pitch}]} {
-            lappend points [format %.9g $time] 0
+        if {![string is double -strict $begin] || ![string is double -strict $end] || $begin <= $last || $end <= $begin} {
+            error "time window '$window' is not a rising pair after [format %.9g $last]"
         }
+        set count [expr {int(ceil(($end - $begin) / $pitch - 1e-6))}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend points [format %.9g [expr {$begin + $k * $pitch}]] 0
+        }
+        set last $end
     }
     return "VPOINTS points 0 PWL([join $points])\nRPOINTS points 0 1meg"
 }

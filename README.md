@@ -56,7 +56,7 @@ FORCE_CTIA holds LRN low for the whole frame, and FORCE_SFD holds FSFD high for 
 ## Results
 
 Every figure below comes from one CI run of `signoff run signoff/pixel.toml` (`.ci/run` on a clean clone,
-held to 2 cores, 1391 s of wall time). Every block was simulated from its schematic with estimated wire loads, because
+held to 2 cores, 1483 s of wall time). Every block was simulated from its schematic with estimated wire loads, because
 no block is drawn yet. A figure is the worst over the frames, ramps or mismatch samples that its bench runs at
 that corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and
 ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).

@@ -21,7 +21,7 @@ lint-rtl:
 	fi
 	@echo "lint-rtl: clean"
 
-.PHONY: build test slice corners clean
+.PHONY: build test slice corners crossings clean
 
 # Build everything that the benches run
 build: rtl
@@ -30,13 +30,17 @@ build: rtl
 test: build lint-rtl
 	tclsh tests/run.tcl
 
-# Run the slice through its frames at the typical corner
+# Run the slice through its frames at the typical corner, with its progress
 slice: build
-	signoff sim signoff/pixel.toml frame --corner tt
+	tclsh bench/slice.tcl
 
 # Run every bench at every corner, as CI does
 corners: build
 	signoff run signoff/pixel.toml
+
+# Run the block benches at the crossings, outside CI, and write doc/crossings.md
+crossings: build
+	tclsh crossings/run.tcl
 
 clean:
 	rm -rf build

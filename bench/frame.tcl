@@ -24,10 +24,10 @@ set frames {
 set judged 6
 
 # Time the run
-# A frame is 370 clock cycles and its READ starts after 274 of them.
-set period 92.5e-6
-set read 68.5e-6
-set step 21e-6
+# A frame is 390 clock cycles and its READ starts after 294 of them.
+set period 97.5e-6
+set read 73.5e-6
+set step 23e-6
 set low 0.6e-6
 set start [expr {5 * $step + $low}]
 set stop [expr {$start + [llength $frames] * $period + 2e-6}]
@@ -69,8 +69,19 @@ puts $stream [deck::pins]
 puts $stream [deck::detector PHOTO det [frame_pwl $current 1]]
 puts $stream [deck::controller $folder [deck::start_pulses 5 $step $low] [frame_pwl $force_ctia vdd] [frame_pwl $force_sfd vdd]]
 puts $stream "XSLICE vdd 0 vddpix det vref vrs trim0 trim1 trim2 trim3 trim4"
-puts $stream "+ rsti smpi cmpi lrni fsfdi inti sel0i sel1i sel2i sel3i sel4i sel5i sel6i sel7i prei shi rbl out slice"
+puts $stream "+ rsti smpi cdsi cmpi lrni fsfdi inti xferi sel0i sel1i sel2i sel3i sel4i sel5i sel6i sel7i prei shi rbl out slice"
 puts $stream "COUT out 0 1p"
+
+# Pause after each frame to report it
+set frame_stops {}
+set frame_steps {}
+set index 0
+foreach frame $frames {
+    set end [expr {$start + ($index + 1) * $period}]
+    lappend frame_stops "stop when time = [format %.6g $end]"
+    lappend frame_steps "resume" "echo progress: frame [expr {$index + 1}] of [llength $frames] simulated ([lindex $frame 4])"
+    incr index
+}
 
 # Resolve the first read slot of each frame
 set windows {}
@@ -89,14 +100,15 @@ puts $stream ".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xslice.cmp) v(xslice.xpixel.bright) v(xslice.xpixel.xcompare.inp) v(xslice.xpixel.xcompare.inm)
-+ v(xslice.rst) v(xslice.int) v(xslice.sh) v(rbl) v(xslice.xpixel.outc) v(xslice.xpixel.node)
+save v(xslice.cmp) v(xslice.cds) v(xslice.xpixel.bright) v(xslice.xpixel.xcompare.inp) v(xslice.xpixel.xcompare.inm)
++ v(xslice.int) v(xslice.sh) v(rbl) v(xslice.xpixel.outc) v(xslice.xpixel.node)
 + v(xslice.xcolumn.hold) i(vpixel)
-[deck::search "tran 10n $stop 0 50n" $step 20.05e-6 $decide $vdd]
+[deck::search "[join $frame_stops "\n"]\ntran 10n $stop 0 50n" $step 22.55e-6 $decide $vdd]
 
-* Run the six frames at the code found
+* Run the frames at the code found
+[join $frame_steps "\n"]
 resume
-let rst = v(xslice.rst)
+let cds = v(xslice.cds)
 let integrate = v(xslice.int)
 let sh = v(xslice.sh)
 let rbl = v(rbl)
@@ -104,7 +116,7 @@ let outc = v(xslice.xpixel.outc)
 let node = v(xslice.xpixel.node)
 let hold = v(xslice.xcolumn.hold)
 let ipix = i(vpixel)
-wrdata frames.txt rst integrate sh rbl outc node hold ipix
+wrdata frames.txt cds integrate sh rbl outc node hold ipix
 .endc"
 close $stream
 

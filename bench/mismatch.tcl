@@ -8,9 +8,9 @@ set folder [deck::setting SIGNOFF_DIR]
 set vdd [deck::setting SIGNOFF_VDD]
 set half [expr {$vdd / 2.0}]
 set pixels 8
-set step 21e-6
+set step 23e-6
 set low 0.6e-6
-set decision 20.05e-6
+set decision 22.55e-6
 set checks {{low 37.5e-12 0} {high 62.5e-12 1}}
 
 # Step the photocurrent of every pixel while RST_N is low
@@ -53,7 +53,7 @@ for {set k 0} {$k < $pixels} {incr k} {
 }
 puts $stream [deck::controller $folder [deck::start_pulses [expr {$index - 1}] $step $low] 0 0]
 puts $stream "XDIE vdd 0 vddpix [join $nodes] vref vrs trim0 trim1 trim2 trim3 trim4"
-puts $stream "+ rsti smpi cmpi lrni fsfdi inti sel0i sel1i sel2i sel3i sel4i sel5i sel6i sel7i prei shi rbl out die"
+puts $stream "+ rsti smpi cdsi cmpi lrni fsfdi inti xferi sel0i sel1i sel2i sel3i sel4i sel5i sel6i sel7i prei shi rbl out die"
 puts $stream "COUT out 0 1p"
 
 set saved {}
@@ -96,7 +96,7 @@ close $stream
 set text [deck::run $deck [file join $folder mismatch.log]]
 deck::trim_code $text
 set strobe [expr {[deck::value $text last_strobe] - ($index - 1) * $step}]
-if {$strobe < 20e-6 || $strobe > 20.5e-6} {
+if {$strobe < 22.5e-6 || $strobe > 23e-6} {
     error "the last strobe ends [expr {$strobe * 1e6}] us into its step, outside its window"
 }
 

@@ -1,6 +1,6 @@
 * ctia
 
-.subckt ctia VDD VSS INN VREF OUT RST RSTB SELC COL VBN VBNC VBPC VBP
+.subckt ctia VDD VSS INN VREF OUT RST RSTB CDS CDSB XFER XFERB SELC COL VBN VBNC VBPC VBP
 
 * tail, four VBN units for 200 nA
 XMtail1 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,13 +35,16 @@ XMcnl mirror VBNC sink_left VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 
 XMcnr OUT VBNC sink_right VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wide-swing mirror
-* Two VBN units of density put its gate at VBN, where VBNC is set. A larger mirror would cut its offset
-* share but pull the mirror pole towards the reset crossover.
-XMsinkl sink_left mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsinkr sink_right mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A long narrow mirror runs in moderate inversion at half the gm of the first cut's 2/2, so the input pair
+* sets more of the noise. It keeps the 4 um2 of gate, and with it the mirror pole and the offset share.
+XMsinkl sink_left mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsinkr sink_right mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integration capacitor
-XCint INN OUT sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ the kit's smallest MIM, 9.2 fF at tt
+* Cint is drawn larger than CX, so that CX with the junctions of both switches on X takes 0.97 to 0.98 of
+* Cint_eff. The rest cancels the sample switch's own charge injection, which grows with the level on X and
+* made the subtraction remove 2 to 5% too much with the two caps matched.
+XCint INN OUT sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 10.6 fF at tt
 
 * reset T-switch, INN side
 * Minimum devices keep charge injection and junction leakage on INN small. The guard holds the middle
@@ -56,9 +59,41 @@ XMrpout middle RSTB OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 * guard
 XMguard middle RST VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, passes VREF with 1.2 V of drive
 
+* reset sample capacitor
+* The bottom plate sits on VREF, so X holds OUT against the level that INN returns to in the transfer.
+XCx X VREF sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ the kit's smallest MIM, 9.2 fF at tt
+
+* sample T-switch, X side
+* X follows OUT while CDS is high and holds the reset level while the window runs.
+XMsnx X CDS cds_middle VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as the reset switch
+XMspx X CDSB cds_middle VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* sample T-switch, OUT side
+XMsno cds_middle CDS OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMspo cds_middle CDSB OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMsguard cds_middle CDS VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* transfer T-switch, X side
+* XFER moves the charge of X onto INN, where the loop puts it on Cint.
+XMtnx X XFER xfer_middle VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMtpx X XFERB xfer_middle VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* transfer T-switch, INN side
+XMtni xfer_middle XFER INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMtpi xfer_middle XFERB INN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMtguard xfer_middle XFER VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
 * SELC complement
-XMselinvn selcb SELC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one gate
-XMselinvp selcb SELC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one gate
+XMselinvn selcb SELC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
+XMselinvp selcb SELC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
+
+* output load while not read
+* A MIM loads OUT whenever SELC is open. It holds the loop's phase margin while the other rows are read,
+* when S1 is open, the sampling caps are off and OUT would see nothing but the wire, and it narrows the
+* noise band at the start sample and at S1 opening. It comes off while COL loads OUT, so the read settles fast.
+XMloadn OUT selcb load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMloadp OUT SELC load VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XCload load VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF at tt
 
 * column switch
 * COL sits near VREF, where the NMOS has little drive, so the PMOS is the wider one. Near 0.85 V at

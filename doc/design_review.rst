@@ -105,3 +105,55 @@ it, and the table says what that run found.
      - The controller holds FSFD high for the whole frame when FORCE_SFD is set, so it never moves near the
        strobe.
      - The forced-SFD frame of the ``frame`` bench, and the controller's co-simulation test.
+
+A third reading covered the reset-level subtraction and the drawn pixel. It found the five cases below, and
+each is fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - a
+     - high
+     - Start sample at tt one cycle after the reset opens. With 160 fF on OUT the loop's time constant is about
+       380 ns, so X holds only half of the frozen charge, and 124 e- of 240 e- stays in the read.
+     - CDS falls 10 cycles (2.5 us) after RST, and both 48.0 us windows start there. The SFD reset takes CDS.
+     - Row ``reset_residue`` (``residue.residue_pct``) of ``signoff/pixel.toml`` at every corner, on the
+       schematic. The controller's co-simulation test checks that CDS falls 10 cycles after each RST. The run
+       on the extracted pixel has not been made, because the pixel is not drawn yet.
+   * - b
+     - high
+     - INT falling at tt with about 20 fF on OUT. The OTA noise on INN is frozen on the detector's 40 fF when
+       S1 opens (136 e-), and S1's partition noise adds about 49 e-. Neither .noise run of the first cut saw it.
+     - SMP keeps the sampling caps on OUT through the window and across INT falling. The noise bench adds S1
+       opening as an instant of its own, with OUT's load at that instant, and the S1 partition term.
+     - Row ``noise`` at every corner, with ``noise.opening_ota_e`` and ``noise.partition_e`` printed. The
+       controller's co-simulation test checks that SMP falls one cycle after INT.
+   * - c
+     - medium
+     - Level check at ss_cold, 37.5 pA. The frozen reset noise is 2.3 to 2.7 mV rms on OUTC, so a pixel 3 sigma
+       off picks the SFD in 1 to 2% of frames, which a noiseless transient never shows.
+     - The level check subtracts its reset sample too. XFER rises 8 cycles before SMP opens.
+     - Rows ``mismatch_ctia_37p5`` and ``mismatch_sfd_62p5`` at every corner, with each pixel's sampled OUTC
+       printed. The co-simulation test checks that XFER rises 8 cycles before SMP falls.
+   * - d
+     - medium
+     - An SFD window at tt. S1 is open and CX is off, so OUT sees 10 to 20 fF and the phase margin falls to
+       41 to 54 degrees. READ with XFER closed gives 41 to 60 degrees.
+     - The sampling caps stay on OUT through both windows, and a 3 x 3 um MIM loads OUT inside the ctia for
+       the read, when the sampling caps must be off.
+     - ``bench/stability.sp`` runs the SFD window, READ with XFER closed and open, READ while other rows are
+       read, and the level check with XFER closed. Row ``pm_integrate`` takes the worst of them.
+   * - e
+     - medium
+     - ff_hot. Cint_eff is Cint plus about 2 fF of feedback parasitics while X gets 0.5 to 1 fF, so 11 to 16% of
+       the reset terms stays in the read.
+     - CX is sized against the feedback capacitance, so that the two match at every corner.
+     - Row ``reset_residue`` at every corner, on the schematic, where the sample switch's charge injection
+       set the size of Cint. Sizing from the extracted pixel has not been done, because the pixel is not drawn
+       yet.

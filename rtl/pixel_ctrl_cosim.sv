@@ -6,11 +6,11 @@ module pixel_ctrl_cosim #(
     parameter int CLOCK_HALF_NS = 125
 ) (
     input  logic [2:0]  inputs,
-    output logic [15:0] outputs
+    output logic [17:0] outputs
 );
 
     logic CLK, RST_N, FORCE_CTIA, FORCE_SFD;
-    logic RST, SMP, CMP, LRN, FSFD, INT, PRE, SH;
+    logic RST, SMP, CDS, CMP, LRN, FSFD, INT, XFER, PRE, SH;
     logic [7:0] SEL;
 
     // Run the 4 MHz clock inside the co-simulation
@@ -23,7 +23,7 @@ module pixel_ctrl_cosim #(
     // The Icarus shim maps the first pin of a d_cosim vector to the most significant bit, so each
     // concatenation below lists the pins in the order of the instance line.
     assign {RST_N, FORCE_CTIA, FORCE_SFD} = inputs;
-    assign outputs = {RST, SMP, CMP, LRN, FSFD, INT, SEL, PRE, SH};
+    assign outputs = {RST, SMP, CDS, CMP, LRN, FSFD, INT, XFER, SEL, PRE, SH};
 
     pixel_ctrl controller (
         .CLK        (CLK),
@@ -32,10 +32,12 @@ module pixel_ctrl_cosim #(
         .FORCE_SFD  (FORCE_SFD),
         .RST        (RST),
         .SMP        (SMP),
+        .CDS        (CDS),
         .CMP        (CMP),
         .LRN        (LRN),
         .FSFD       (FSFD),
         .INT        (INT),
+        .XFER       (XFER),
         .SEL        (SEL),
         .PRE        (PRE),
         .SH         (SH)

@@ -78,27 +78,36 @@ foreach problem $problems {
 # buffer delay every line by about 5 ns, which cancels in the intervals.
 set cycle 250e-9
 set checks [list \
-    [list "RST falls at the end of IDLE"              rst_fall      {}         [expr {1.125e-6 + 12 * $cycle + 5e-9}] 5e-9] \
-    [list "LRN rises with the level check"            lrn_rise      rst_fall   0                       2e-9] \
-    [list "SMP falls 16.0 us after RST"               smp_fall      rst_fall   [expr {64 * $cycle}]    2e-9] \
-    [list "CMP rises one cycle after SMP falls"       cmp_rise      smp_fall   $cycle                  2e-9] \
-    [list "CMP is high for one cycle"                 cmp_fall      cmp_rise   $cycle                  2e-9] \
-    [list "SMP is low for two cycles"                 smp_rise      smp_fall   [expr {2 * $cycle}]     2e-9] \
-    [list "RST rises one cycle after CMP"             reset_rise    cmp_rise   $cycle                  2e-9] \
-    [list "SMP falls again as integration starts"     smp_fall_again reset_fall 0                      2e-9] \
-    [list "SMP rises again with the next frame"       smp_rise_again int_rise   0                      2e-9] \
-    [list "RST is high for four cycles"               reset_fall    reset_rise [expr {4 * $cycle}]     2e-9] \
-    [list "integration window is 48.0 us"             int_fall      reset_fall [expr {192 * $cycle}]   2e-9] \
-    [list "PRE rises with INT falling"                pre_rise      int_fall   0                       2e-9] \
-    [list "PRE is high for one cycle"                 pre_fall      pre_rise   $cycle                  2e-9] \
-    [list "SEL\[0\] rises as PRE falls"               sel0_rise     pre_fall   0                       2e-9] \
-    [list "SEL\[0\] is high for eleven cycles"        sel0_fall     sel0_rise  [expr {11 * $cycle}]    2e-9] \
-    [list "SH rises with SEL\[0\]"                    sh_rise       sel0_rise  0                       2e-9] \
-    [list "SH falls one cycle before SEL\[0\]"        sel0_fall     sh_fall    $cycle                  2e-9] \
-    [list "SEL\[1\] rises after the next precharge"   sel1_rise     sel0_fall  $cycle                  2e-9] \
-    [list "READ lasts 24.0 us"                        int_rise      int_fall   [expr {96 * $cycle}]    2e-9] \
-    [list "frame lasts 92.5 us"                       next_rst_fall rst_fall   [expr {370 * $cycle}]   2e-9] \
-    [list "FSFD rises as the forced frame starts"     fsfd_rise     int_rise   0                       2e-9] \
+    [list "RST falls at the end of IDLE"              rst_fall       {}             [expr {1.125e-6 + 12 * $cycle + 5e-9}] 5e-9] \
+    [list "LRN rises with the level check"            lrn_rise       rst_fall       0                       2e-9] \
+    [list "CDS falls 10 cycles after RST"             cds_fall       rst_fall       [expr {10 * $cycle}]    2e-9] \
+    [list "XFER rises 8 cycles before SMP falls"      smp_fall       xfer_rise      [expr {8 * $cycle}]     2e-9] \
+    [list "SMP falls 16.0 us after CDS"               smp_fall       cds_fall       [expr {64 * $cycle}]    2e-9] \
+    [list "CMP rises one cycle after SMP falls"       cmp_rise       smp_fall       $cycle                  2e-9] \
+    [list "XFER falls as CMP rises"                   xfer_fall      cmp_rise       0                       2e-9] \
+    [list "CMP is high for one cycle"                 cmp_fall       cmp_rise       $cycle                  2e-9] \
+    [list "SMP is low for two cycles"                 smp_rise       smp_fall       [expr {2 * $cycle}]     2e-9] \
+    [list "RST rises one cycle after CMP"             reset_rise     cmp_rise       $cycle                  2e-9] \
+    [list "CDS rises with RST"                        cds_rise       reset_rise     0                       2e-9] \
+    [list "SMP rises with RST"                        smp_rise       reset_rise     0                       2e-9] \
+    [list "RST is high for four cycles"               reset_fall     reset_rise     [expr {4 * $cycle}]     2e-9] \
+    [list "CDS falls 10 cycles after RST again"       cds_fall_again reset_fall     [expr {10 * $cycle}]    2e-9] \
+    [list "integration window is 48.0 us from CDS"    int_fall       cds_fall_again [expr {192 * $cycle}]   2e-9] \
+    [list "SMP stays high until one cycle after INT"  smp_fall_again int_fall       $cycle                  2e-9] \
+    [list "XFER rises one cycle after INT falls"      xfer_rise_read int_fall       $cycle                  2e-9] \
+    [list "PRE rises with INT falling"                pre_rise       int_fall       0                       2e-9] \
+    [list "PRE is high for one cycle"                 pre_fall       pre_rise       $cycle                  2e-9] \
+    [list "SEL\[0\] rises as PRE falls"               sel0_rise      pre_fall       0                       2e-9] \
+    [list "SEL\[0\] is high for eleven cycles"        sel0_fall      sel0_rise      [expr {11 * $cycle}]    2e-9] \
+    [list "SH rises with SEL\[0\]"                    sh_rise        sel0_rise      0                       2e-9] \
+    [list "SH falls one cycle before SEL\[0\]"        sel0_fall      sh_fall        $cycle                  2e-9] \
+    [list "SEL\[1\] rises after the next precharge"   sel1_rise      sel0_fall      $cycle                  2e-9] \
+    [list "READ lasts 24.0 us"                        int_rise       int_fall       [expr {96 * $cycle}]    2e-9] \
+    [list "XFER falls as the next frame starts"       xfer_fall_read int_rise       0                       2e-9] \
+    [list "CDS rises as the next frame starts"        cds_rise_next  int_rise       0                       2e-9] \
+    [list "SMP rises as the next frame starts"        smp_rise_next  int_rise       0                       2e-9] \
+    [list "frame lasts 97.5 us"                       next_rst_fall  rst_fall       [expr {390 * $cycle}]   2e-9] \
+    [list "FSFD rises as the forced frame starts"     fsfd_rise      int_rise       0                       2e-9] \
 ]
 
 foreach row $checks {
@@ -138,7 +147,7 @@ if {![dict exists $values fsfd_max]} {
 # Check that FSFD stays high over the strobe of the forced frame
 if {![dict exists $values fsfd_min] || ![dict exists $values second_cmp_rise]} {
     fail "FSFD holds through the forced strobe (missing fsfd_min or second_cmp_rise)"
-} elseif {[dict get $values second_cmp_rise] > 113.5e-6 || [dict get $values fsfd_min] < 1.7} {
+} elseif {[dict get $values second_cmp_rise] > 123.5e-6 || [dict get $values fsfd_min] < 1.7} {
     fail [format "FSFD holds through the forced strobe: fell to %.3f V, strobe at %.3f us" \
         [dict get $values fsfd_min] [expr {[dict get $values second_cmp_rise] * 1e6}]]
 } else {

@@ -25,17 +25,20 @@ proc shape {points time} {
 
 # Write one synthetic frame as ngspice's wrdata would
 proc write_frame {path args} {
-    set options [dict merge {sfd 0 late_slope -2.5e3 hold_offset 0.2e-3 current -0.4e-6 read_step 0} $args]
+    set options [dict merge {sfd 0 late_slope -2.5e3 hold_offset 0.2e-3 current -0.4e-6 read_step 0 step_time 66.4e-6 hold_misses_step 0} $args]
+    set step_time [dict get $options step_time]
+    set level [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6}]
     set high 1.8
     set shapes [dict create \
-        rst [list 0 $high 1.0e-6 $high 1.05e-6 0 17.25e-6 0 17.3e-6 $high 18.25e-6 $high 18.35e-6 0] \
+        cds [list 0 $high 1.0e-6 $high 1.05e-6 0 17.25e-6 0 17.3e-6 $high 18.25e-6 $high 18.35e-6 0] \
         int [list 0 $high 66.25e-6 $high 66.35e-6 0] \
         sh [list 0 0 66.5e-6 0 66.55e-6 $high 69.0e-6 $high 69.05e-6 0 71.5e-6 0 71.55e-6 $high 72.0e-6 $high 72.05e-6 0] \
         rbl [list 0 [expr {[dict get $options sfd] ? $high : 0}] 91e-6 [expr {[dict get $options sfd] ? $high : 0}]] \
-        outc [list 0 1.2 18.3e-6 1.2 58.3e-6 [expr {1.2 - 5e3 * 40e-6}] 66.3e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6}] 66.4e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6}] 66.45e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6 + [dict get $options read_step]}] 91e-6 [expr {1.2 - 5e3 * 40e-6 + [dict get $options late_slope] * 8e-6 + [dict get $options read_step]}]] \
+        outc [list 0 1.2 18.3e-6 1.2 58.3e-6 [expr {1.2 - 5e3 * 40e-6}] 66.3e-6 $level $step_time $level [expr {$step_time + 0.05e-6}] [expr {$level + [dict get $options read_step]}] 91e-6 [expr {$level + [dict get $options read_step]}]] \
+        stale [list 0 1.2 18.3e-6 1.2 58.3e-6 [expr {1.2 - 5e3 * 40e-6}] 66.3e-6 $level 91e-6 $level] \
         node [list 0 0 18.3e-6 0 66.3e-6 [expr {3e3 * 48e-6}] 91e-6 [expr {3e3 * 48e-6}]]]
-    # Start the level check 3 us in, after a whole IDLE
-    set shift 2e-6
+    # Start the level check 5.5 us in, after a whole IDLE and the settling of the loop
+    set shift 4.5e-6
     foreach name [dict keys $shapes] {
         set points {}
         foreach {time value} [dict get $shapes $name] {
@@ -44,18 +47,20 @@ proc write_frame {path args} {
         dict set shapes $name $points
     }
     set stream [open $path w]
-    puts $stream "time rst int sh rbl outc node hold ipix"
-    for {set step 0} {$step <= 1860} {incr step} {
+    puts $stream "time cds int sh rbl outc node hold ipix"
+    for {set step 0} {$step <= 1910} {incr step} {
         set time [expr {$step * 50e-9}]
         set row [list $time]
-        foreach name {rst int sh rbl outc node} {
+        foreach name {cds int sh rbl outc node} {
             lappend row [shape [dict get $shapes $name] $time]
         }
         if {[dict get $options sfd]} {
             set final [expr {[shape [dict get $shapes node] $time] + 0.9}]
-            set hold [expr {$time < 68.55e-6 ? 1.2 : $final + 0.3 * exp(-($time - 68.55e-6) / 0.5e-6)}]
+            set track [expr {66.55e-6 + $shift}]
+            set hold [expr {$time < $track ? 1.2 : $final + 0.3 * exp(-($time - $track) / 0.5e-6)}]
         } else {
-            set hold [expr {[shape [dict get $shapes outc] $time] + [dict get $options hold_offset]}]
+            set followed [expr {[dict get $options hold_misses_step] ? "stale" : "outc"}]
+            set hold [expr {[shape [dict get $shapes $followed] $time] + [dict get $options hold_offset]}]
         }
         lappend row $hold
         lappend row [dict get $options current]
@@ -159,13 +164,19 @@ test frame-timing {the frame windows follow the edges} -body {
     set wave [waveform::read [file join $folder ctia.txt]]
     set frame [lindex [frames::split $wave 1.8] 0]
     lmap key {level integrate read track sample} {format %.3f [expr {[dict get $frame $key] * 1e6}]}
-} -result {3.025 20.300 68.300 68.525 71.025}
+} -result {5.525 22.800 70.800 71.025 73.525}
 
-test frame-ctia-pedestal {a CTIA step before its slot tracks is not a read error} -body {
+test frame-ctia-pedestal {a CTIA step that the hold follows is not a read error} -body {
     set wave [waveform::read [write_frame [file join $folder pedestal.txt] read_step -3e-3]]
     set figures [frames::measure $wave [lindex [frames::split $wave 1.8] 0] 1.8]
     format %.3f [dict get $figures read_error_mv]
 } -result 0.200
+
+test frame-ctia-transfer {a transfer step in the slot that the hold misses is a read error} -body {
+    set wave [waveform::read [write_frame [file join $folder transfer.txt] read_step -3e-3 step_time 67.5e-6 hold_misses_step 1]]
+    set figures [frames::measure $wave [lindex [frames::split $wave 1.8] 0] 1.8]
+    format %.3f [dict get $figures read_error_mv]
+} -result 3.200
 
 test frame-no-current {a pixel supply that delivers nothing fails} -body {
     set wave [waveform::read [write_frame [file join $folder dead.txt] current 0.0]]
@@ -175,7 +186,7 @@ test frame-no-current {a pixel supply that delivers nothing fails} -body {
 test frame-cut {a run that stops inside the read fails} -body {
     set wave [waveform::read [file join $folder ctia.txt]]
     set times [waveform::column $wave time]
-    set keep [expr {[lsearch -real -bisect $times 82e-6] + 1}]
+    set keep [expr {[lsearch -real -bisect $times 84.5e-6] + 1}]
     dict for {name values} $wave {
         dict set wave $name [lrange $values 0 $keep]
     }
@@ -190,6 +201,27 @@ test range-errors {wrong range bits are counted} -body {
 test range-errors-length {a missing frame fails} -body {
     frames::range_errors [list [dict create sfd 1]] {1 0}
 } -returnCodes error -match glob -result {*1 frames measured for 2 expected}
+
+test largest-difference-orders {the largest voltage across any pair is found in either order} -body {
+    set wave [dict create time {0 1 2 3} det {1.2 2.4 1.3 1.2} gate {0 0 1.8 1.8} inn {1.2 1.2 1.2 1.2}]
+    list [frames::largest_difference $wave {{det gate} {det inn}} 0 3] [frames::largest_difference $wave {{det inn} {gate det}} 0 3] \
+        [format %.3f [lindex [frames::largest_difference $wave {{det gate}} 2 3] 0]]
+} -result {{2.4 det gate 1} {2.4 gate det 1} 0.600}
+
+test largest-difference-empty {a window with no samples fails} -body {
+    frames::largest_difference [dict create time {0 1} a {0 1} b {0 0}] {{a b}} 2 3
+} -returnCodes error -match glob -result {*no samples*}
+
+test settle-time {a node that returns within its tolerance is timed from the start} -body {
+    set wave [dict create time {0 1e-6 2e-6 3e-6 4e-6 5e-6} det {2.4 2.4 1.5 1.21 1.2 1.2} inn {1.2 1.2 1.2 1.2 1.2 1.2}]
+    list [format %.2f [expr {[frames::settle_time $wave det inn 1e-6 5e-6 0.02] * 1e6}]] \
+        [format %.2f [expr {[frames::settle_time $wave det inn 1e-6 5e-6 0.5] * 1e6}]]
+} -result {1.00 0.00}
+
+test settle-time-never {a node still outside its tolerance at the stop fails} -body {
+    set wave [dict create time {0 1e-6 2e-6} det {2.4 2.4 2.3} inn {1.2 1.2 1.2}]
+    frames::settle_time $wave det inn 0 2e-6 0.01
+} -returnCodes error -match glob -result {*still more than*}
 
 test trim-code {a trim code inside its range is read and printed} -body {
     deck::trim_code "try = 1.6e+01\ncode = 1.500000e+01"

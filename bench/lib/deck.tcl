@@ -103,11 +103,11 @@ proc deck::controller {folder start force_ctia force_sfd} {
         "AINPUTS \[start force_ctia force_sfd\] \[start_d force_ctia_d force_sfd_d\] to_digital" \
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}" \
         "ACONTROL \[start_d force_ctia_d force_sfd_d\]" \
-        "+ \[rst_d smp_d cmp_d lrn_d fsfd_d int_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d sh_d\]" \
+        "+ \[rst_d smp_d cds_d cmp_d lrn_d fsfd_d int_d xfer_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d sh_d\]" \
         "+ controller" \
         ".model controller d_cosim simulation=\"ivlng\" sim_args=\[\"controller.vvp\"\]" \
-        "AOUTPUTS \[rst_d smp_d cmp_d lrn_d fsfd_d int_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d sh_d\]" \
-        "+ \[rsti smpi cmpi lrni fsfdi inti sel7i sel6i sel5i sel4i sel3i sel2i sel1i sel0i prei shi\]" \
+        "AOUTPUTS \[rst_d smp_d cds_d cmp_d lrn_d fsfd_d int_d xfer_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d sh_d\]" \
+        "+ \[rsti smpi cdsi cmpi lrni fsfdi inti xferi sel7i sel6i sel5i sel4i sel3i sel2i sel1i sel0i prei shi\]" \
         "+ to_analog" \
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n"] "\n"]
 }
@@ -146,30 +146,43 @@ proc deck::search {transient step_length decision_time decide vdd} {
         }
         lappend lines "if decided" "  let code = code + $bit" "end"
         set next [expr {$k < 4 ? "code + [expr {$bit >> 1}]" : "code"}]
-        lappend lines "let try = $next" "print try"
+        lappend lines "let try = $next" "print try" "echo progress: trim search step [expr {$k + 1}] of 5 done and next code \$&try"
         for {set b 0} {$b < 5} {incr b} {
             set weight [expr {1 << $b}]
             lappend lines "alter vtrim$b dc = $vdd * (floor(try / $weight) - 2 * floor(try / [expr {2 * $weight}]))"
         }
     }
-    lappend lines "print code"
+    lappend lines "print code" "echo progress: trim code \$&code found"
     return [join $lines "\n"]
 }
 
 # Run ngspice on a deck and fail on any error in its log
-proc deck::run {path log} {
+# The log is read as ngspice writes it, and the lines that show the run's progress are passed on. stdbuf
+# makes ngspice write each line at once, because into a pipe it would hold them until it ends.
+proc deck::run {path log {progress {^progress:}}} {
     puts "running ngspice on [file tail $path]"
     flush stdout
     set here [pwd]
     cd [file dirname $path]
-    set failed [catch {exec ngspice -b [file tail $path] > $log 2>@1} message]
+    set failed [catch {open "|stdbuf -oL ngspice -b [file tail $path] 2>@1" r} pipe]
     cd $here
     if {$failed} {
+        error "ngspice did not start on $path: $pipe"
+    }
+    set stream [open $log w]
+    set text ""
+    while {[gets $pipe line] >= 0} {
+        puts $stream $line
+        append text $line "\n"
+        if {[regexp $progress $line]} {
+            puts [string trim [regsub {^progress:} $line ""]]
+            flush stdout
+        }
+    }
+    close $stream
+    if {[catch {close $pipe} message]} {
         error "ngspice failed on $path: $message (see $log)"
     }
-    set stream [open $log r]
-    set text [read $stream]
-    close $stream
     foreach pattern {{(?m)^.*failed!\s*$}} {
         if {[regexp $pattern $text found]} {
             error "ngspice reported '[string trim $found]' (see $log)"

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval frames {
-    variable idle 3e-6
+    variable lead 5.5e-6
     variable integration 48e-6
     variable read 24e-6
     variable window 4e-6
@@ -11,15 +11,17 @@ namespace eval frames {
     variable before_hold 10e-9
     variable spacing 250e-9
     variable edge_guard 20e-9
+    variable after_slot 1.25e-6
 }
 
-# Cut the run into frames by the RST and INT edges of the pixel
+# Cut the run into frames by the CDS and INT edges of the pixel
+# Each window starts as CDS falls, and a frame starts with IDLE, 5.5 us before its level window.
 proc frames::split {wave vdd} {
     variable integration
-    variable idle
+    variable lead
     variable read
     set half [expr {$vdd / 2.0}]
-    set resets [waveform::crossings $wave rst $half fall]
+    set resets [waveform::crossings $wave cds $half fall]
     set reads [waveform::crossings $wave int $half fall]
     set holds [waveform::crossings $wave sh $half fall]
     set tracks [waveform::crossings $wave sh $half rise]
@@ -33,7 +35,7 @@ proc frames::split {wave vdd} {
             }
         }
         if {[llength $starts] < 2} {
-            error "frame reading at $read_start has no level check and reset before it"
+            error "frame reading at $read_start has no level window and integration window before it"
         }
         set level [lindex $starts end-1]
         set integrate [lindex $starts end]
@@ -63,7 +65,7 @@ proc frames::split {wave vdd} {
             error "frame reading at $read_start ends after the run"
         }
         lappend found [dict create level $level integrate $integrate read $read_start track $track sample $sample \
-            start [expr {$level - $idle}] stop [expr {$read_start + $read}]]
+            start [expr {$level - $lead}] stop [expr {$read_start + $read}]]
     }
     if {[llength $found] == 0} {
         error "the run holds no whole frame"
@@ -78,6 +80,7 @@ proc frames::measure {wave frame vdd} {
     variable before_hold
     variable spacing
     variable edge_guard
+    variable after_slot
     set sample [expr {[dict get $frame sample] - $before_hold}]
     set sfd [expr {[waveform::at $wave rbl $sample] > $vdd / 2.0}]
     set integrator [expr {$sfd ? "node" : "outc"}]
@@ -102,16 +105,15 @@ proc frames::measure {wave frame vdd} {
     }
 
     # Compare the hold cap with the level the pixel reads out
-    # A CTIA keeps its level on Cint, which the read can only disturb, so that level is OUTC just before its
-    # slot starts to track. The pedestal of S1 opening at the end of integration is then part of the pixel's
-    # offset, as the SH pedestal is the column's. An SFD's level is where the column settles, so it is
-    # extrapolated from the hold.
+    # A CTIA moves its start sample onto Cint in the first slot, so its level is OUTC once the slot has
+    # ended and the transfer has long settled. The SH pedestal is then the column's offset. An SFD's level
+    # is where the column settles, so it is extrapolated from the hold.
     if {$sfd} {
         set error_mv [expr {[settling [lmap time [list [expr {$sample - 2 * $spacing}] [expr {$sample - $spacing}] $sample] \
             {waveform::at $wave hold $time}]] * 1e3}]
     } else {
-        set before [expr {[dict get $frame track] - $before_hold}]
-        set error_mv [expr {abs([waveform::at $wave hold $sample] - [waveform::at $wave outc $before]) * 1e3}]
+        set settled [expr {[dict get $frame sample] + $after_slot}]
+        set error_mv [expr {abs([waveform::at $wave hold $sample] - [waveform::at $wave outc $settled]) * 1e3}]
     }
 
     return [dict create sfd $sfd slope_ratio [expr {$late / $early}] power_uw [expr {$power * 1e6}] read_error_mv $error_mv]
@@ -168,4 +170,53 @@ proc frames::wrong_picks {decisions half want} {
         incr wrong [expr {($voltage > $half) != $want}]
     }
     return $wrong
+}
+
+# Find the largest voltage across any of the given node pairs between two times
+proc frames::largest_difference {wave pairs start stop} {
+    if {[llength $pairs] == 0} {
+        error "no node pairs to compare"
+    }
+    set times [waveform::column $wave time]
+    set largest -1
+    set worst {}
+    foreach pair $pairs {
+        lassign $pair first second
+        foreach time $times a [waveform::column $wave $first] b [waveform::column $wave $second] {
+            if {$time < $start || $time > $stop} {
+                continue
+            }
+            set across [expr {abs($a - $b)}]
+            if {$across > $largest} {
+                set largest $across
+                set worst [list $first $second $time]
+            }
+        }
+    }
+    if {$largest < 0} {
+        error "no samples between $start and $stop"
+    }
+    return [list $largest {*}$worst]
+}
+
+# Time from a start until a node stays within a tolerance of another up to a stop
+proc frames::settle_time {wave name reference start stop tolerance} {
+    set times [waveform::column $wave time]
+    set last_outside $start
+    set inside 0
+    foreach time $times a [waveform::column $wave $name] b [waveform::column $wave $reference] {
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        if {abs($a - $b) > $tolerance} {
+            set last_outside $time
+            set inside 0
+        } else {
+            set inside 1
+        }
+    }
+    if {!$inside} {
+        error "$name is still more than $tolerance V from $reference at [format %.9g $stop]"
+    }
+    return [expr {$last_outside - $start}]
 }

@@ -1,9 +1,10 @@
 * pixel
 
-.subckt pixel VDD VSS DET VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL COL RBL VBN VBNC VBPC VBP
+.subckt pixel VDD VSS DET VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL COL RBL VBN VBNC VBPC VBP
 XSELECT VDD VSS DET INN NODE VREF S1 S1B S2 S2B S0 S0B insel
-XCTIA VDD VSS INN VREF OUTC RST RSTB SELC COL VBN VBNC VBPC VBP ctia
-XSFD VDD VSS NODE VRS RST SELS COL sfd
+XCTIA VDD VSS INN VREF OUTC RST RSTB CDS CDSB XFER XFERB SELC COL VBN VBNC VBPC VBP ctia
+* The SFD reset takes CDS, so its window starts with the CTIA's
+XSFD VDD VSS NODE VRS CDS SELS COL sfd
 XCOMPARE VDD VSS OUTC VTH SMP SMPB CMP BRIGHT BRIGHTB strongarm
 XLATCH VDD VSS BRIGHT FSFD CMP LRN INT SEL RBL S0 S0B S1 S1B S2 S2B SELC SELS rangelatch
 
@@ -27,10 +28,10 @@ CWSELS SELS VSS 1.5f
 * Load the shared lines as an idle pixel does
 * Its select switches and range-bit driver are held open, its SFD resets with the others, and its comparator
 * samples VTH with them. Its CTIA output is taken at VREF.
-.subckt pixel_idle VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP
+.subckt pixel_idle VDD VSS VREF VRS VTH CDS SMP SMPB COL RBL VBN VBNC VBPC VBP
 XSELCN VREF VSS COL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSELCP VREF VDD COL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSFD VDD VSS NODE VRS RST VSS COL sfd
+XSFD VDD VSS NODE VRS CDS VSS COL sfd
 XRBLP RBL VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRBLN RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSAMPLEN VTH SMP SAMPLE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -2,12 +2,16 @@
 
 * Drive the control lines of one column
 * Kit buffers give each line a real source impedance and edge; complements come from kit inverters
-.subckt lines VDD VSS RSTI SMPI CMPI LRNI FSFDI INTI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI
-+ RST RSTB SMP SMPB CMP LRN FSFD INT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRE SH
+.subckt lines VDD VSS RSTI SMPI CDSI CMPI LRNI FSFDI INTI XFERI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI
++ RST RSTB SMP SMPB CDS CDSB CMP LRN FSFD INT XFER XFERB SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRE SH
 XBRST RSTI VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_4
 XIRST RSTI VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_4
 XBSMP SMPI VSS VSS VDD VDD SMP sky130_fd_sc_hd__buf_4
 XISMP SMPI VSS VSS VDD VDD SMPB sky130_fd_sc_hd__inv_4
+XBCDS CDSI VSS VSS VDD VDD CDS sky130_fd_sc_hd__buf_4
+XICDS CDSI VSS VSS VDD VDD CDSB sky130_fd_sc_hd__inv_4
+XBXFER XFERI VSS VSS VDD VDD XFER sky130_fd_sc_hd__buf_4
+XIXFER XFERI VSS VSS VDD VDD XFERB sky130_fd_sc_hd__inv_4
 XBCMP CMPI VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_4
 XBLRN LRNI VSS VSS VDD VDD LRN sky130_fd_sc_hd__buf_4
 XBFSFD FSFDI VSS VSS VDD VDD FSFD sky130_fd_sc_hd__buf_4
@@ -29,6 +33,10 @@ CWRST RST VSS 36f
 CWRSTB RSTB VSS 36f
 CWSMP SMP VSS 36f
 CWSMPB SMPB VSS 36f
+CWCDS CDS VSS 36f
+CWCDSB CDSB VSS 36f
+CWXFER XFER VSS 36f
+CWXFERB XFERB VSS 36f
 CWCMP CMP VSS 36f
 CWLRN LRN VSS 36f
 CWFSFD FSFD VSS 36f
@@ -49,27 +57,27 @@ CWSEL7 SEL7 VSS 150f
 .ends lines
 
 .subckt slice VDD VSS VDDPIX DET VREF VRS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ RSTI SMPI CMPI LRNI FSFDI INTI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI RBL OUT
++ RSTI SMPI CDSI CMPI LRNI FSFDI INTI XFERI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI RBL OUT
 
 * Bias the column and set the threshold
 XBIAS VDD VSS VBN VBNC VBPC VBP IUNIT biasgen
 XTHRESHOLD VDD VSS VREF IUNIT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTH thdac
 
 * Drive the lines
-XLINES VDD VSS RSTI SMPI CMPI LRNI FSFDI INTI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI
-+ RST RSTB SMP SMPB CMP LRN FSFD INT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRE SH lines
+XLINES VDD VSS RSTI SMPI CDSI CMPI LRNI FSFDI INTI XFERI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI
++ RST RSTB SMP SMPB CDS CDSB CMP LRN FSFD INT XFER XFERB SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRE SH lines
 
 * Place the pixel under test in row 0
-XPIXEL VDDPIX VSS DET VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL0 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL VDDPIX VSS DET VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL0 COL RBL VBN VBNC VBPC VBP pixel
 
 * Load the column with seven idle pixels
-XIDLE1 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE2 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE3 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE4 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE5 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE6 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
-XIDLE7 VDD VSS VREF VRS VTH RST SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE1 VDD VSS VREF VRS VTH CDS SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE2 VDD VSS VREF VRS VTH CDS SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE3 VDD VSS VREF VRS VTH CDS SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE4 VDD VSS VREF VRS VTH CDS SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE5 VDD VSS VREF VRS VTH CDS SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE6 VDD VSS VREF VRS VTH CDS SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
+XIDLE7 VDD VSS VREF VRS VTH CDS SMP SMPB COL RBL VBN VBNC VBPC VBP pixel_idle
 
 * Read the column
 XCOLUMN VDD VSS COL RBL PRE SH VBP VBN OUT VREF colsh
@@ -82,25 +90,25 @@ CWVTH VTH VSS 36f
 .ends slice
 
 .subckt die VDD VSS VDDPIX DET0 DET1 DET2 DET3 DET4 DET5 DET6 DET7 VREF VRS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ RSTI SMPI CMPI LRNI FSFDI INTI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI RBL OUT
++ RSTI SMPI CDSI CMPI LRNI FSFDI INTI XFERI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI RBL OUT
 
 * Bias the column and set the threshold
 XBIAS VDD VSS VBN VBNC VBPC VBP IUNIT biasgen
 XTHRESHOLD VDD VSS VREF IUNIT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTH thdac
 
 * Drive the lines
-XLINES VDD VSS RSTI SMPI CMPI LRNI FSFDI INTI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI
-+ RST RSTB SMP SMPB CMP LRN FSFD INT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRE SH lines
+XLINES VDD VSS RSTI SMPI CDSI CMPI LRNI FSFDI INTI XFERI SEL0I SEL1I SEL2I SEL3I SEL4I SEL5I SEL6I SEL7I PREI SHI
++ RST RSTB SMP SMPB CDS CDSB CMP LRN FSFD INT XFER XFERB SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PRE SH lines
 
 * Place eight whole pixels on one VTH line
-XPIXEL0 VDDPIX VSS DET0 VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL0 COL RBL VBN VBNC VBPC VBP pixel
-XPIXEL1 VDDPIX VSS DET1 VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL1 COL RBL VBN VBNC VBPC VBP pixel
-XPIXEL2 VDDPIX VSS DET2 VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL2 COL RBL VBN VBNC VBPC VBP pixel
-XPIXEL3 VDDPIX VSS DET3 VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL3 COL RBL VBN VBNC VBPC VBP pixel
-XPIXEL4 VDDPIX VSS DET4 VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL4 COL RBL VBN VBNC VBPC VBP pixel
-XPIXEL5 VDDPIX VSS DET5 VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL5 COL RBL VBN VBNC VBPC VBP pixel
-XPIXEL6 VDDPIX VSS DET6 VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL6 COL RBL VBN VBNC VBPC VBP pixel
-XPIXEL7 VDDPIX VSS DET7 VREF VRS VTH RST RSTB SMP SMPB CMP LRN INT FSFD SEL7 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL0 VDDPIX VSS DET0 VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL0 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL1 VDDPIX VSS DET1 VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL1 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL2 VDDPIX VSS DET2 VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL2 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL3 VDDPIX VSS DET3 VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL3 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL4 VDDPIX VSS DET4 VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL4 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL5 VDDPIX VSS DET5 VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL5 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL6 VDDPIX VSS DET6 VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL6 COL RBL VBN VBNC VBPC VBP pixel
+XPIXEL7 VDDPIX VSS DET7 VREF VRS VTH RST RSTB CDS CDSB XFER XFERB SMP SMPB CMP LRN INT FSFD SEL7 COL RBL VBN VBNC VBPC VBP pixel
 
 * Read the column
 XCOLUMN VDD VSS COL RBL PRE SH VBP VBN OUT VREF colsh

@@ -16,24 +16,24 @@ the column lines, the column sample-and-hold, the shared bias and threshold, and
  pins  VREF   VRS   TRIM[4:0]              CLK RST_N FORCE_CTIA FORCE_SFD
         |      |        |                          |
         |      |   biasgen --IUNIT--> thdac --VTH  pixel_ctrl (SystemVerilog, d_cosim in the benches)
-        |      |      | VBN VBNC VBPC VBP     |      | RST SMP CMP LRN FSFD INT SEL[7:0] PRE SH
-        |      |      |                       |      |   (kit buffers drive every line)
+        |      |      | VBN VBNC VBPC VBP     |      | RST SMP CDS CMP LRN FSFD INT XFER SEL[7:0] PRE SH
+        |      |      |                       |      |   (kit buffers and inverters drive every line)
         v      v      v                       v      v
- DET --- insel ---INN--- ctia ---OUTC---+--> strongarm --BRIGHT--> rangelatch --> S0 S1 S2, SELC SELS
-  |        |                  |         |    (OUTC and VTH sampled)               | RB
- detector  +---NODE--- sfd    +-SELC-+  |                                          v
- model                  |            |  |                                         RBL ----------> range bit
-                        +----SELS----+--+--> COL --> colsh (precharge, hold, buffer) --> OUT
+ DET --- insel ---INN--- ctia (Cint, CX) ---OUTC---+--> strongarm --BRIGHT--> rangelatch --> S0 S1 S2, SELC SELS
+  |        |                  |                    |    (OUTC and VTH sampled)               | RB
+ detector  +---NODE--- sfd    +-SELC-+             |                                          v
+ model                  |            |             |                                         RBL ----> range bit
+                        +----SELS----+-------------+--> COL --> colsh (precharge, hold, buffer) --> OUT
 ```
 
 | block | file | what it does |
 |---|---|---|
-| ctia | `cells/ctia.spice` | NMOS-input folded-cascode OTA, 400 nA, with a 2 x 2 um MIM integration capacitor, a guarded reset T-switch and the column select |
-| sfd | `cells/sfd.spice` | PMOS follower 8/0.5 in its own n-well on a 660 fF MIM node, reset to VRS, with its column select |
+| ctia | `cells/ctia.spice` | NMOS-input folded-cascode OTA, 400 nA, with a 2.15 x 2.15 um MIM integration capacitor, a guarded reset T-switch, the reset sample cap CX with its sample and transfer T-switches, a 20 fF load MIM on OUT and the column select |
+| sfd | `cells/sfd.spice` | PMOS follower 8/0.5 in its own n-well on a 660 fF MIM node, reset to VRS while CDS is high, with its column select |
 | insel | `cells/insel.spice` | guarded T-switches from DET to the CTIA and to the SFD, and a dump switch to VREF |
 | strongarm | `cells/strongarm.spice` | clocked comparator with OUTC and VTH sampled on matched 150 fF MIMs and an SR latch |
 | rangelatch | `cells/rangelatch.spice` | resettable D-latch that takes BRIGHT or FSFD at the strobe and drives the switches and the range bit |
-| biasgen | `cells/biasgen.spice` | weak-inversion beta multiplier of about 200 nA on res_high_po, with a start-up branch |
+| biasgen | `cells/biasgen.spice` | weak-inversion beta multiplier of about 200 nA on res_high_po, with a start-up that senses the core |
 | thdac | `cells/thdac.spice` | 5-bit current DAC into res_high_po from VREF that sets VTH |
 | colsh | `cells/colsh.spice` | column load for the SFD, precharge, 50 fF hold cap and source-follower buffer |
 | pixel, slice | `cells/top/` | the pixel and the simulated column, with estimated wire loads and the kit buffers on the lines |
@@ -41,16 +41,18 @@ the column lines, the column sample-and-hold, the shared bias and threshold, and
 
 ## Frame
 
-The controller runs at 4 MHz. A frame is 370 cycles (92.5 us).
+The controller runs at 4 MHz. A frame is 390 cycles (97.5 us).
 
 | state | cycles | what happens |
 |---|---|---|
-| IDLE | 12 | RST resets the CTIA and the SFD, LRN resets the latch to the CTIA range, and DET is on the CTIA. |
-| LEVEL_CHK | 64 + 1 | The CTIA integrates. SMP opens exactly 16.0 us after reset release and holds OUTC and VTH. |
-| INTEGRATION | 1 + 4 + 192 | CMP strobes, the latch takes BRIGHT or FSFD, RST resets both integrators with the new selection, and the chosen one integrates for exactly 48.0 us. |
-| READ | 8 x 12 | S0 holds DET at VREF. Each row slot precharges COL and the hold cap to VREF for one cycle, tracks for ten cycles and holds for one. |
+| IDLE | 12 | RST and CDS reset the CTIA and the SFD, X follows OUTC, LRN resets the latch to the CTIA range, and DET is on the CTIA. |
+| LEVEL_CHK | 10 + 64 + 1 | RST falls and the loop settles for 10 cycles. CDS then falls, X holds the reset level, and the 16.0 us level window starts. XFER moves X onto Cint 8 cycles before SMP opens, exactly 16.0 us after CDS fell, and holds OUTC and VTH. |
+| INTEGRATION | 1 + 4 + 10 + 192 | CMP strobes, the latch takes BRIGHT or FSFD, and XFER falls. RST and CDS reset both integrators with the new selection, CDS falls 10 cycles after RST, and the chosen one integrates for exactly 48.0 us. |
+| READ | 8 x 12 | INT falls and S0 holds DET at VREF. One cycle later SMP falls and XFER moves the start sample onto Cint. Each row slot precharges COL and the hold cap to VREF for one cycle, tracks for ten cycles and holds for one. |
 
-SMP keeps the sampling caps on OUTC in every reset and takes them off while the CTIA integrates and is read.
+The CTIA's read is therefore its output at the end of the window less CX_eff / Cint_eff times its output at
+the start, and the noise and pedestal that the reset froze on the input node cancel. SMP keeps the sampling
+caps on OUTC in every reset and through both windows, and takes them off only for the strobe and the read.
 FORCE_CTIA holds LRN low for the whole frame, and FORCE_SFD holds FSFD high for the whole frame.
 
 ## Results

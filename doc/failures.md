@@ -35,7 +35,7 @@ resistor legs were shortened from 57 to 53 um.
 ## Always-on start-up drew 135 nA
 
 A resistive start-up pull-up, even four L = 20 um pfets in series, drew 135 nA against a 200 nA core. The
-start-up branch now senses the supply through a MIM capacitor and draws nothing once the core runs.
+start-up branch was then made to sense the supply through a MIM capacitor, and drew nothing once the core ran.
 
 ## SFD gain fell to 0.75 at ss_cold
 
@@ -159,3 +159,78 @@ the same 50 ns maximum step. OUTC is still settling from S1 opening when the rea
 step put it 0.25 mV higher at that instant. The frame bench now forces a time point every 20 ns through the
 first read slot of each frame, and the read error of the 10 pA frame is 0.006 mV, against 0.014 mV at the 4 ns
 step.
+
+## Reset noise could not be sized away
+
+The first cut's noise estimate was 218 to 256 e- against 150 e-. Opening the CTIA reset froze 0.51 mV rms of
+OTA noise on the 64 fF input node at tt, which alone gave 186 to 226 e-, and no OTA sizing moves that term
+enough, since it is set by the input node and the loop's bandwidth in reset. The CTIA now samples its
+reset level on CX and moves it onto Cint before each read, as described in the architecture under Reset-level
+subtraction, and the estimate is 124 to 128 e- on the schematic.
+
+## Matched CX and Cint removed too much
+
+With CX_eff equal to Cint_eff within 1.2%, the residue deck still left -2 to -5% of a charge step on INN in
+the read. The sample switch on X injects a channel charge that grows with the level on X, which adds about
+half its gate capacitance over CX to the sampled step. Cint is now 2.15 x 2.15 um, so CX_eff is 0.97 to 0.98
+of Cint_eff, and the residue is 0.4% at tt, 2.6% at ss_cold and 2.4% at ff_hot.
+
+## Start-sample pedestal moved the trim code to 28
+
+In the slice, the kit buffers open the CDS switch in about 100 ps, and the pedestal it leaves on X is about
+20 mV, against 2 mV with the 3 ns edges of a plain deck. After the transfer, the level at 50 pA was 107 mV
+instead of 78 mV at tt, and the trim search landed on code 28. The pedestal is the same in every frame, so
+the thdac resistor legs were lengthened from 62 to 79 um, which brings the codes back near mid range.
+
+## Sampling caps kicked INN before S1 opened
+
+The controller first put the sampling caps back on OUT one cycle before INT fell. They still held OUT's
+level from the start of the window, so reconnecting them kicked INN, and S1 opened before the loop had
+settled. The kick stayed on the detector's 40 fF, about 950 e- of a 10 pA frame at tt, and the end slope of
+every CTIA frame read negative. SMP now keeps the sampling caps on OUT through the whole window, where the
+loop has 83 degrees of margin.
+
+## 54 degrees of margin while the other rows were read
+
+In READ, XFER holds X on INN, S1 is open and the sampling caps are off, and while another row is read OUT
+sees only its wire. The loop then crossed over at 3.7 MHz with 53 to 57 degrees of margin, close to the
+sink mirror's pole. A 3 x 3 um MIM now loads OUT inside the ctia, which brings that state to 68 degrees at
+every corner and narrows the noise band at each sample.
+
+## Noise bench integrated junction noise from 1 Hz
+
+The first noise bench held OUT at INN with a DC-only inductor. The junction shot noise on INN then
+integrated on Cint down to 1 Hz, and the start sample alone read 369 e-. A pixel integrates that noise only
+over a window, so a noiseless 10 GOhm across Cint, with a time constant of about twice the window, now
+stands in for the DC hold.
+
+## Hold cap read 175 fF at ff_hot
+
+The noise bench first probed the capacitances at 10 kHz. At ff_hot the off SH switch conducts enough at that
+frequency to add part of COL to the hold node. The probes now run at 1 MHz, where the hold cap reads 53 to
+70 fF with its switches.
+
+## Progress lines arrived only at the end
+
+ngspice writes into a pipe through a block buffer, so the frame bench's progress lines came out only when
+the run ended. The benches now start ngspice through `stdbuf -oL`.
+
+## Start-up acted only while the supply rose
+
+The MIM start-up coupled the supply into start_sense, so it injected only while the supply rose, about 3.6 nA
+on a 100 us ramp and 36 pA on a 10 ms ramp. The 10 ms ramp still brought the core up near 1 V of supply, but a
+cell held at zero current with the supply already up stayed below 10 pA through the 400 us of the start-up
+bench at every corner. The start-up now senses the core. A long NMOS pull-down on a diode holds start_sense
+low while mirror_gate stands near VDD and so turns on a PMOS injector into core_gate, and a quarter copy of the
+core current lifts start_sense once the core runs. The held cell now comes within 2% of its current in 4.3 to
+11.0 us, and the branch draws at most 9 nA with the core running.
+
+## Core current followed the supply on the 10 ms ramp
+
+The drains of the core device XM2 sat on mirror_gate, which rises with the supply, and the kit's nfet loses
+about 3% of its weak-inversion current per 0.18 V of Vds at L = 2. IUNIT therefore moved about 2.5% per 10% of
+supply, and on the 10 ms ramp it entered the 2% band only at 91 to 93% of VDD, 116 to 268 us after the 90%
+point. Lengthening the core pair to L = 8 still left 1.5 to 1.7%, so an NMOS cascode (XM21) now holds the drains
+of XM2 between 0.18 and 0.31 V, with its gate one wide diode (XM20) above core_gate. The resistor legs were
+shortened from 57 to 52.5 um to bring IUNIT back to 205 nA at tt, and IUNIT now moves 0.27 to 0.48% per 10% of
+supply, so the 10 ms ramp is inside the band at its 90% point at every corner.

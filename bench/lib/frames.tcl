@@ -11,7 +11,6 @@ namespace eval frames {
     variable before_hold 10e-9
     variable spacing 250e-9
     variable edge_guard 20e-9
-    variable after_slot 1.25e-6
 }
 
 # Cut the run into frames by the CDS and INT edges of the pixel
@@ -80,7 +79,6 @@ proc frames::measure {wave frame vdd} {
     variable before_hold
     variable spacing
     variable edge_guard
-    variable after_slot
     set sample [expr {[dict get $frame sample] - $before_hold}]
     set sfd [expr {[waveform::at $wave rbl $sample] > $vdd / 2.0}]
     set integrator [expr {$sfd ? "node" : "outc"}]
@@ -105,15 +103,16 @@ proc frames::measure {wave frame vdd} {
     }
 
     # Compare the hold cap with the level the pixel reads out
-    # A CTIA moves its start sample onto Cint in the first slot, so its level is OUTC once the slot has
-    # ended and the transfer has long settled. The SH pedestal is then the column's offset. An SFD's level
-    # is where the column settles, so it is extrapolated from the hold.
+    # The level is where the column settles, so the remaining step is extrapolated from the hold. A CTIA
+    # moves its start sample onto Cint in the first slot, so that step holds the transfer too, and the hold
+    # must also equal OUTC at the sample. OUTC after the slot is no reference, because the SH and SELC edges
+    # kick INN there, and at ff_hot the off switches on INN leak part of the kick away.
+    set remaining [settling [lmap time [list [expr {$sample - 2 * $spacing}] [expr {$sample - $spacing}] $sample] \
+        {waveform::at $wave hold $time}]]
     if {$sfd} {
-        set error_mv [expr {[settling [lmap time [list [expr {$sample - 2 * $spacing}] [expr {$sample - $spacing}] $sample] \
-            {waveform::at $wave hold $time}]] * 1e3}]
+        set error_mv [expr {$remaining * 1e3}]
     } else {
-        set settled [expr {[dict get $frame sample] + $after_slot}]
-        set error_mv [expr {abs([waveform::at $wave hold $sample] - [waveform::at $wave outc $settled]) * 1e3}]
+        set error_mv [expr {(abs([waveform::at $wave hold $sample] - [waveform::at $wave outc $sample]) + $remaining) * 1e3}]
     }
 
     return [dict create sfd $sfd slope_ratio [expr {$late / $early}] power_uw [expr {$power * 1e6}] read_error_mv $error_mv]

@@ -234,3 +234,13 @@ point. Lengthening the core pair to L = 8 still left 1.5 to 1.7%, so an NMOS cas
 of XM2 between 0.18 and 0.31 V, with its gate one wide diode (XM20) above core_gate. The resistor legs were
 shortened from 57 to 52.5 um to bring IUNIT back to 205 nA at tt, and IUNIT now moves 0.27 to 0.48% per 10% of
 supply, so the 10 ms ramp is inside the band at its 90% point at every corner.
+
+## Read error counted the kicks after the sample
+
+The first frame bench of the subtraction compared the hold cap with OUTC 1.25 us after the sample, once the
+transfer had settled. At ff_hot that read 0.46 mV on a 10 pA frame. OUTC held its level until SH opened, but
+the SH edge and then the SELC edge, which puts the load MIM back on OUT, kicked INN by a few millivolts, and at
+70 C the off switches on INN leaked part of that charge away before the loop restored INN. The read itself
+was already held by then. The bench now takes the remaining step of the hold from three samples 250 ns apart,
+as it does for the SFD, and adds the difference between the hold and OUTC at the sample. The worst CTIA frame
+is 0.26 mV at ss_cold, where the 62.5 pA frame's column still settles with a time constant of about 0.4 us.

@@ -1,7 +1,5 @@
 CTIA dark drift over the window and the hold of X
 
-.include $ROOT/cells/top/pixel.spice
-
 * The default truncation tolerance misjudges the reset charge injection by up to 40%.
 .option trtol=0.05
 

@@ -1,7 +1,5 @@
 CTIA nonlinearity at 62.5 pA over 48 us
 
-.include $ROOT/cells/top/pixel.spice
-
 * The default truncation tolerance misjudges the reset charge injection by up to 40%.
 .option trtol=0.05
 

@@ -90,7 +90,7 @@ Crbl rbl 0 36f
 
 .ends column
 
-.include "$ROOT/cells/top/pixel.spice"
+.include "$ROOT/cells/top/slice.spice"
 
 .control
 save v(xmain.xpixel.xctia.x) v(det) v(xmain.xpixel.inn) v(xmain.xcolumn.hold)

@@ -87,8 +87,17 @@ foreach rise $rises {
     if {$fall eq "" || $fall - $rise > 1.5e-6} {
         continue
     }
-    set restore [frames::settle_time $wave det reference $rise $fall 0.02]
-    puts "mid-frame reset at [format %.2f [expr {$rise * 1e6}]] us: DET within 20 mV of VREF after [format %.3f [expr {$restore * 1e6}]] us"
+
+    # Look past the reset when DET has not returned by its end
+    # CDS stays high for 10 more cycles, so DET is followed up to the window's start. A DET still away from VREF
+    # then is reported at that whole time, which misses the row.
+    set limit [expr {$fall + 2.5e-6}]
+    if {[catch {frames::first_within $wave det reference $rise $limit 0.02} restore]} {
+        puts "mid-frame reset at [format %.2f [expr {$rise * 1e6}]] us: DET still more than 20 mV from VREF as the window starts"
+        set restore [expr {$limit - $rise}]
+    } else {
+        puts "mid-frame reset at [format %.2f [expr {$rise * 1e6}]] us: DET within 20 mV of VREF after [format %.3f [expr {$restore * 1e6}]] us"
+    }
     set worst [expr {max($worst, $restore)}]
     incr count
 }

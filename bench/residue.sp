@@ -1,7 +1,5 @@
 Reset residue of the CTIA after the transfer
 
-.include $ROOT/cells/top/pixel.spice
-
 * The default truncation tolerance misjudges the reset charge injection by up to 40%.
 .option trtol=0.05
 

@@ -5,7 +5,7 @@ cd $root
 set config crossings/pixel.crossings.toml
 set folder build/crossings
 set report doc/crossings.md
-set jobs 6
+set jobs 5
 
 # Read the crossings and benches from the configuration
 proc entries {path section} {
@@ -136,7 +136,8 @@ foreach corner $corners {
             lassign $row about limit worst unit where least greatest status
             puts $stream "| $corner | $bench | $about | $limit | $worst | $unit | $status |"
             if {![string match "met*" $status]} {
-                lappend misses [list $corner $bench "$about: $worst $unit, $status"]
+                set said [lsearch -all -inline -regexp [split [dict get $outputs $corner $bench] "\n"] {^row .*(missed|not measured)}]
+                lappend misses [list $corner $bench [join $said " "]]
             }
         }
     }

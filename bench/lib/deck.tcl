@@ -12,13 +12,13 @@ proc deck::setting {name} {
     return $::env($name)
 }
 
-# Include the corner's models, the cells and the parents
+# Include the corner's models, the cells and the slice
+# signoff supplies the pixel with the leaves, as its schematic or its extraction.
 proc deck::head {title} {
     variable root
     set lines [list "* $title" \
         ".include \"[setting SIGNOFF_HEADER]\"" \
         ".include \"[setting SIGNOFF_NETLIST]\"" \
-        ".include \"$root/cells/top/pixel.spice\"" \
         ".include \"$root/cells/top/slice.spice\""]
     return [join $lines "\n"]
 }

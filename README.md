@@ -99,19 +99,19 @@ level, because OUTC is still moving after S1 opens when its slot starts to track
 
 ## Departures from the plan
 
-The blocks follow the plan's block table, except where a first simulation showed a fault. Each change is
-explained in `doc/failures.md`.
+The blocks follow the plan's block table, except where a simulation showed a fault. Each change is explained
+in `doc/failures.md`.
 
 | block or signal | plan | now | why |
 |---|---|---|---|
 | ctia input pair | at least 20 um2 | 3/2 (6 um2) | a smaller INN capacitance raises the feedback factor while the pixel is read |
+| Cint and CX | Cint one 2 x 2 um MIM, CX its matched twin | Cint 2.15 x 2.15 um, CX 2 x 2 um | CX_eff at 0.97 to 0.98 of Cint_eff cancels the sample switch's own charge injection |
+| ctia output | not given | a 3 x 3 um MIM on OUT while SELC is open | OUT with only its wire had 53 to 57 degrees of margin while the other rows were read |
+| ctia fold sources | low gm/Id | the shared VBP unit (2/2) | they are copies of the VBP unit that biasgen and colsh share, and the noise row is met without them |
 | colsh | 100 fF hold cap, no VREF port | 50 fF hold cap, VREF as its last port | the read settles within its slot, and PRE precharges to VREF |
 | sfd select switch | not given | PMOS in its own n-well tied to COL | the select switch stays on at ss_cold, where COL is near 0.95 V |
-| thdac | 0.7x to 1.4x of the tt level | 0.67x to 1.33x of 83 mV, with the tt level near mid code | the effective Cint is 9.2 fF, not 11.2 fF |
-| IDLE | 4 cycles | 12 cycles | a CTIA that railed needs up to 1.6 us to reset at ss_cold |
-| RST in INTEGRATION | cycles 0 to 3 | cycles 1 to 4, after the strobe | the CTIA in reset needs the sampling caps for its phase margin |
-| SMP | high except around the strobe | high only in IDLE, the level check and the resets | the CTIA's loop settles fast while it integrates and is read |
-| FSFD | high for the strobe | high for the whole forced frame | FSFD never moves near the strobe, whatever the line skew |
+| thdac | 0.7x to 1.4x of the tt level | legs of 79 um, with the tt level near mid code | the level at 50 pA holds the start sample's pedestal, about 20 mV |
+| SMP | high while CDS falls and from one cycle before INT falls | high from the mid-frame reset through INT falling | reconnecting the sampling caps just before INT fell kicked INN |
 | controller in the benches | CLK, RST_N and the force pins driven by the bench | RST_N and the force pins, with the 4 MHz clock inside the co-simulation | an analog clock put four breakpoints in every cycle, and the frame and mismatch runs took four times as long |
 
 ## Using it
@@ -125,8 +125,9 @@ command that this project is judged by. Only a last line of `SIGNOFF PASS` from 
 |---|---|
 | `.ci/install` | installs the Debian packages that the project uses |
 | `make build` | builds the controller for d_cosim |
-| `make slice` | runs the slice through its trim search and eight frames at the typical corner, and prints its figures |
+| `make slice` | runs the slice through its trim search and eight frames at the typical corner, reports each step as it goes, and prints its figures |
 | `make test` | passes the tests: the measurement tests, the controller's co-simulation test and its lint |
 | `make corners` | runs `signoff run signoff/pixel.toml`, every bench at every corner, as CI does |
+| `make crossings` | runs the block benches and a forced-CTIA 3 nA frame at the ten crossings, outside CI, and writes `doc/crossings.md` |
 
 `.ci/run` does all of this from a clean clone and prints its wall time.

@@ -123,12 +123,12 @@ XS4 VTH TRIM4 bit4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * load resistor from VREF
 * Legs of the biasgen resistor width, so I R follows n Ut ln 4 and the sheet corner cancels.
-* At 79 um the CTIA level at 50 pA lands near mid code at tt, with 10.3 fF of effective Cint and the
-* pedestal of the start sample in it.
-XR1 VREF r1 VSS sky130_fd_pr__res_high_po w=0.35 l=79
-XR2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.35 l=79
-XR3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.35 l=79
-XR4 r3 VTH VSS sky130_fd_pr__res_high_po w=0.35 l=79
+* At 83 um the CTIA level at 50 pA, with 10.6 fF of effective Cint and the pedestal of the start sample in
+* it, lands near code 12 at tt. The die medians of the mismatch runs then need codes 4 to 26 over the corners.
+XR1 VREF r1 VSS sky130_fd_pr__res_high_po w=0.35 l=83
+XR2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.35 l=83
+XR3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.35 l=83
+XR4 r3 VTH VSS sky130_fd_pr__res_high_po w=0.35 l=83
 
 * VTH decoupling
 XC1 VTH VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF for the column

@@ -180,9 +180,9 @@ of Cint_eff, and the residue is 0.4% at tt, 2.6% at ss_cold and 2.4% at ff_hot.
 In the slice, the kit buffers open the CDS switch in about 100 ps, and the pedestal it leaves on X is about
 20 mV, against 2 mV with the 3 ns edges of a plain deck. After the transfer, the level at 50 pA was 107 mV
 instead of 78 mV at tt, and the trim search landed on code 28. The pedestal is the same in every frame, so
-the thdac resistor legs were lengthened from 62 to 79 um. The mismatch dies then needed codes 6 to 29 over
-the three corners, because the pedestal also moves from die to die with the edges of the line buffers, and
-the legs are now 83 um, which leaves about four codes at each end.
+the thdac resistor legs were lengthened from 62 to 79 um. The four mismatch dies then needed codes 6 to 17 at ss_cold,
+11 to 23 at tt and 15 to 29 at ff_hot, two to three times the spread of the first cut, and 29 left one code
+of range. The legs are now 83 um, which shifts every code down by about two and a half.
 
 ## Sampling caps kicked INN before S1 opened
 

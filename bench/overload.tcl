@@ -88,13 +88,11 @@ foreach rise $rises {
         continue
     }
 
-    # Look past the reset when DET has not returned by its end
-    # CDS stays high for 10 more cycles, so DET is followed up to the window's start. A DET still away from VREF
-    # then is reported at that whole time, which misses the row.
-    set limit [expr {$fall + 2.5e-6}]
-    if {[catch {frames::first_within $wave det reference $rise $limit 0.02} restore]} {
-        puts "mid-frame reset at [format %.2f [expr {$rise * 1e6}]] us: DET still more than 20 mV from VREF as the window starts"
-        set restore [expr {$limit - $rise}]
+    # Count a DET that is still away from VREF as the reset ends as not restored
+    # It is then reported at the reset's length and the 10 cycles of CDS after it, which misses the row.
+    if {[catch {frames::settle_time $wave det reference $rise $fall 0.02} restore]} {
+        puts "mid-frame reset at [format %.2f [expr {$rise * 1e6}]] us: DET still more than 20 mV from VREF as RST falls"
+        set restore [expr {$fall + 2.5e-6 - $rise}]
     } else {
         puts "mid-frame reset at [format %.2f [expr {$rise * 1e6}]] us: DET within 20 mV of VREF after [format %.3f [expr {$restore * 1e6}]] us"
     }

@@ -212,17 +212,17 @@ test largest-difference-empty {a window with no samples fails} -body {
     frames::largest_difference [dict create time {0 1} a {0 1} b {0 0}] {{a b}} 2 3
 } -returnCodes error -match glob -result {*no samples*}
 
-test first-within {a node is timed from the start to its first sample within the tolerance} -body {
-    set wave [dict create time {0 1e-6 2e-6 3e-6 4e-6 5e-6} det {2.4 2.4 1.5 1.21 1.2 1.4} inn {1.2 1.2 1.2 1.2 1.2 1.2}]
-    list [format %.2f [expr {[frames::first_within $wave det inn 1e-6 5e-6 0.02] * 1e6}]] \
-        [format %.2f [expr {[frames::first_within $wave det inn 1e-6 5e-6 0.5] * 1e6}]] \
-        [format %.2f [expr {[frames::first_within $wave inn det 0 5e-6 0.02] * 1e6}]]
-} -result {2.00 1.00 3.00}
+test settle-time {a node that returns within its tolerance is timed from the start to its last exit} -body {
+    set wave [dict create time {0 1e-6 2e-6 3e-6 4e-6 5e-6} det {2.4 2.4 1.21 1.5 1.2 1.2} inn {1.2 1.2 1.2 1.2 1.2 1.2}]
+    list [format %.2f [expr {[frames::settle_time $wave det inn 1e-6 5e-6 0.02] * 1e6}]] \
+        [format %.2f [expr {[frames::settle_time $wave det inn 1e-6 5e-6 0.5] * 1e6}]] \
+        [format %.2f [expr {[frames::settle_time $wave inn det 0 5e-6 0.02] * 1e6}]]
+} -result {2.00 0.00 3.00}
 
-test first-within-never {a node that never comes within its tolerance fails} -body {
+test settle-time-never {a node still outside its tolerance at the stop fails} -body {
     set wave [dict create time {0 1e-6 2e-6} det {2.4 2.4 2.3} inn {1.2 1.2 1.2}]
-    frames::first_within $wave det inn 0 2e-6 0.01
-} -returnCodes error -match glob -result {*does not come within*}
+    frames::settle_time $wave det inn 0 2e-6 0.01
+} -returnCodes error -match glob -result {*still more than*}
 
 test trim-code {a trim code inside its range is read and printed} -body {
     deck::trim_code "try = 1.6e+01\ncode = 1.500000e+01"

@@ -198,15 +198,23 @@ proc frames::largest_difference {wave pairs start stop} {
     return [list $largest {*}$worst]
 }
 
-# Time from a start until a node first comes within a tolerance of another, before a stop
-proc frames::first_within {wave name reference start stop tolerance} {
+# Time from a start until a node stays within a tolerance of another up to a stop
+proc frames::settle_time {wave name reference start stop tolerance} {
+    set last_outside $start
+    set inside 0
     foreach time [waveform::column $wave time] a [waveform::column $wave $name] b [waveform::column $wave $reference] {
         if {$time < $start || $time > $stop} {
             continue
         }
-        if {abs($a - $b) <= $tolerance} {
-            return [expr {$time - $start}]
+        if {abs($a - $b) > $tolerance} {
+            set last_outside $time
+            set inside 0
+        } else {
+            set inside 1
         }
     }
-    error "$name does not come within $tolerance V of $reference between [format %.9g $start] and [format %.9g $stop]"
+    if {!$inside} {
+        error "$name is still more than $tolerance V from $reference at [format %.9g $stop]"
+    }
+    return [expr {$last_outside - $start}]
 }

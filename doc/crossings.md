@@ -31,7 +31,7 @@ of each row is signoff's.
 | ss_low_hot | linearity | nonlinearity | at most 1 | 0.0037359 | % FS | met on the schematic |
 | ss_low_hot | fullwell | full_well | at least 1.5 | 3.6707 | Me- | met on the schematic |
 | ss_low_hot | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 1.9477 | V | met on the schematic |
-| ss_low_hot | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.0019 | us | met on the schematic |
+| ss_low_hot | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 3.5003 | us | missed on the schematic |
 | ss_high_cold | stability | pm_reset | at least 60 | 75.927 | deg | met on the schematic |
 | ss_high_cold | stability | pm_integrate | at least 60 | 69.98 | deg | met on the schematic |
 | ss_high_cold | startup | bias_startup | at most 100 | 5.5401 | us | met on the schematic |
@@ -41,7 +41,7 @@ of each row is signoff's.
 | ss_high_cold | linearity | nonlinearity | at most 1 | 0.00080487 | % FS | met on the schematic |
 | ss_high_cold | fullwell | full_well | at least 1.5 | 4.7854 | Me- | met on the schematic |
 | ss_high_cold | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 2.3922 | V | missed on the schematic |
-| ss_high_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.001 | us | met on the schematic |
+| ss_high_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 3.5003 | us | missed on the schematic |
 | ss_high_hot | stability | pm_reset | at least 60 | 76.399 | deg | met on the schematic |
 | ss_high_hot | stability | pm_integrate | at least 60 | 70.776 | deg | met on the schematic |
 | ss_high_hot | startup | bias_startup | at most 100 | 4.9253 | us | met on the schematic |
@@ -51,7 +51,7 @@ of each row is signoff's.
 | ss_high_hot | linearity | nonlinearity | at most 1 | 0.0015616 | % FS | met on the schematic |
 | ss_high_hot | fullwell | full_well | at least 1.5 | 5.4149 | Me- | met on the schematic |
 | ss_high_hot | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 2.2313 | V | missed on the schematic |
-| ss_high_hot | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 2.2619 | us | missed on the schematic |
+| ss_high_hot | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 3.5002 | us | missed on the schematic |
 | ff_low_cold | stability | pm_reset | at least 60 | 70.603 | deg | met on the schematic |
 | ff_low_cold | stability | pm_integrate | at least 60 | 68.505 | deg | met on the schematic |
 | ff_low_cold | startup | bias_startup | at most 100 | 9.4751 | us | met on the schematic |
@@ -61,7 +61,7 @@ of each row is signoff's.
 | ff_low_cold | linearity | nonlinearity | at most 1 | 0.0014575 | % FS | met on the schematic |
 | ff_low_cold | fullwell | full_well | at least 1.5 | 2.488 | Me- | met on the schematic |
 | ff_low_cold | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 1.8295 | V | met on the schematic |
-| ff_low_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.934 | us | met on the schematic |
+| ff_low_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.9192 | us | met on the schematic |
 | ff_low_hot | stability | pm_reset | at least 60 | 71.819 | deg | met on the schematic |
 | ff_low_hot | stability | pm_integrate | at least 60 | 70.144 | deg | met on the schematic |
 | ff_low_hot | startup | bias_startup | at most 100 | 4.8499 | us | met on the schematic |
@@ -71,7 +71,7 @@ of each row is signoff's.
 | ff_low_hot | linearity | nonlinearity | at most 1 | 0.060029 | % FS | met on the schematic |
 | ff_low_hot | fullwell | full_well | at least 1.5 | 2.8878 | Me- | met on the schematic |
 | ff_low_hot | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 1.661 | V | met on the schematic |
-| ff_low_hot | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.001 | us | met on the schematic |
+| ff_low_hot | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.7877 | us | met on the schematic |
 | ff_high_cold | stability | pm_reset | at least 60 | 71.613 | deg | met on the schematic |
 | ff_high_cold | stability | pm_integrate | at least 60 | 69.4 | deg | met on the schematic |
 | ff_high_cold | startup | bias_startup | at most 100 | 4.3745 | us | met on the schematic |
@@ -81,7 +81,7 @@ of each row is signoff's.
 | ff_high_cold | linearity | nonlinearity | at most 1 | 0.00523 | % FS | met on the schematic |
 | ff_high_cold | fullwell | full_well | at least 1.5 | 3.8817 | Me- | met on the schematic |
 | ff_high_cold | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 2.1707 | V | missed on the schematic |
-| ff_high_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 |  | us | not measured |
+| ff_high_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.8971 | us | met on the schematic |
 | ss_passives_low | stability | pm_reset | at least 60 | 70.14 | deg | met on the schematic |
 | ss_passives_low | stability | pm_integrate | at least 60 | 68.128 | deg | met on the schematic |
 | ss_passives_low | startup | bias_startup | at most 100 | 13.564 | us | met on the schematic |
@@ -91,7 +91,7 @@ of each row is signoff's.
 | ss_passives_low | linearity | nonlinearity | at most 1 | 0.006388 | % FS | met on the schematic |
 | ss_passives_low | fullwell | full_well | at least 1.5 | 2.3472 | Me- | met on the schematic |
 | ss_passives_low | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 1.9874 | V | missed on the schematic |
-| ss_passives_low | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.0023 | us | met on the schematic |
+| ss_passives_low | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.8863 | us | met on the schematic |
 | ff_passives_high | stability | pm_reset | at least 60 | 76.682 | deg | met on the schematic |
 | ff_passives_high | stability | pm_integrate | at least 60 | 71.369 | deg | met on the schematic |
 | ff_passives_high | startup | bias_startup | at most 100 | 5.3891 | us | met on the schematic |
@@ -101,7 +101,7 @@ of each row is signoff's.
 | ff_passives_high | linearity | nonlinearity | at most 1 | 0.058841 | % FS | met on the schematic |
 | ff_passives_high | fullwell | full_well | at least 1.5 | 5.2477 | Me- | met on the schematic |
 | ff_passives_high | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 2.1534 | V | missed on the schematic |
-| ff_passives_high | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 2.3173 | us | missed on the schematic |
+| ff_passives_high | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 3.5002 | us | missed on the schematic |
 | sf_cold | stability | pm_reset | at least 60 | 73.061 | deg | met on the schematic |
 | sf_cold | stability | pm_integrate | at least 60 | 68.25 | deg | met on the schematic |
 | sf_cold | startup | bias_startup | at most 100 | 12.746 | us | met on the schematic |
@@ -111,7 +111,7 @@ of each row is signoff's.
 | sf_cold | linearity | nonlinearity | at most 1 | 0.0026788 | % FS | met on the schematic |
 | sf_cold | fullwell | full_well | at least 1.5 | 2.5494 | Me- | met on the schematic |
 | sf_cold | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 2.0508 | V | missed on the schematic |
-| sf_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.0012 | us | met on the schematic |
+| sf_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 3.5005 | us | missed on the schematic |
 | fs_cold | stability | pm_reset | at least 60 | 73.052 | deg | met on the schematic |
 | fs_cold | stability | pm_integrate | at least 60 | 69.184 | deg | met on the schematic |
 | fs_cold | startup | bias_startup | at most 100 | 11.187 | us | met on the schematic |
@@ -121,16 +121,19 @@ of each row is signoff's.
 | fs_cold | linearity | nonlinearity | at most 1 | 0.0019471 | % FS | met on the schematic |
 | fs_cold | fullwell | full_well | at least 1.5 | 2.9826 | Me- | met on the schematic |
 | fs_cold | overload | Largest voltage across a device on DET or INN in a forced-CTIA frame at 3 nA | at most 1.98 | 1.9007 | V | met on the schematic |
-| fs_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 0.0016 | us | met on the schematic |
+| fs_cold | overload | Time for the mid-frame reset to bring DET back within 20 mV of VREF after a railed level check | at most 1 | 3.5001 | us | missed on the schematic |
 
 ## Misses and failures
 
-- overload at ss_high_cold: row overload_stress, missed on the schematic: 2.3922 V (at most 1.98) at ss_high_cold
-- overload at ss_high_hot: row overload_stress, missed on the schematic: 2.2313 V (at most 1.98) at ss_high_hot row overload_restore, missed on the schematic: 2.2619 us (at most 1) at ss_high_hot
-- overload at ss_high_hot: row overload_stress, missed on the schematic: 2.2313 V (at most 1.98) at ss_high_hot row overload_restore, missed on the schematic: 2.2619 us (at most 1) at ss_high_hot
-- overload at ff_high_cold: row overload_stress, missed on the schematic: 2.1707 V (at most 1.98) at ff_high_cold row overload_restore, not measured: restore_us is 0.0007 against at most 1 us, so it seems not to be printed in us; if it is right, give the [[bench]] as_printed = ["restore_us"]
-- overload at ff_high_cold: row overload_stress, missed on the schematic: 2.1707 V (at most 1.98) at ff_high_cold row overload_restore, not measured: restore_us is 0.0007 against at most 1 us, so it seems not to be printed in us; if it is right, give the [[bench]] as_printed = ["restore_us"]
+- overload at ss_low_hot: row overload_restore, missed on the schematic: 3.5003 us (at most 1) at ss_low_hot
+- overload at ss_high_cold: row overload_stress, missed on the schematic: 2.3922 V (at most 1.98) at ss_high_cold row overload_restore, missed on the schematic: 3.5003 us (at most 1) at ss_high_cold
+- overload at ss_high_cold: row overload_stress, missed on the schematic: 2.3922 V (at most 1.98) at ss_high_cold row overload_restore, missed on the schematic: 3.5003 us (at most 1) at ss_high_cold
+- overload at ss_high_hot: row overload_stress, missed on the schematic: 2.2313 V (at most 1.98) at ss_high_hot row overload_restore, missed on the schematic: 3.5002 us (at most 1) at ss_high_hot
+- overload at ss_high_hot: row overload_stress, missed on the schematic: 2.2313 V (at most 1.98) at ss_high_hot row overload_restore, missed on the schematic: 3.5002 us (at most 1) at ss_high_hot
+- overload at ff_high_cold: row overload_stress, missed on the schematic: 2.1707 V (at most 1.98) at ff_high_cold
 - overload at ss_passives_low: row overload_stress, missed on the schematic: 1.9874 V (at most 1.98) at ss_passives_low
-- overload at ff_passives_high: row overload_stress, missed on the schematic: 2.1534 V (at most 1.98) at ff_passives_high row overload_restore, missed on the schematic: 2.3173 us (at most 1) at ff_passives_high
-- overload at ff_passives_high: row overload_stress, missed on the schematic: 2.1534 V (at most 1.98) at ff_passives_high row overload_restore, missed on the schematic: 2.3173 us (at most 1) at ff_passives_high
-- overload at sf_cold: row overload_stress, missed on the schematic: 2.0508 V (at most 1.98) at sf_cold
+- overload at ff_passives_high: row overload_stress, missed on the schematic: 2.1534 V (at most 1.98) at ff_passives_high row overload_restore, missed on the schematic: 3.5002 us (at most 1) at ff_passives_high
+- overload at ff_passives_high: row overload_stress, missed on the schematic: 2.1534 V (at most 1.98) at ff_passives_high row overload_restore, missed on the schematic: 3.5002 us (at most 1) at ff_passives_high
+- overload at sf_cold: row overload_stress, missed on the schematic: 2.0508 V (at most 1.98) at sf_cold row overload_restore, missed on the schematic: 3.5005 us (at most 1) at sf_cold
+- overload at sf_cold: row overload_stress, missed on the schematic: 2.0508 V (at most 1.98) at sf_cold row overload_restore, missed on the schematic: 3.5005 us (at most 1) at sf_cold
+- overload at fs_cold: row overload_restore, missed on the schematic: 3.5001 us (at most 1) at fs_cold

@@ -57,45 +57,52 @@ FORCE_CTIA holds LRN low for the whole frame, and FORCE_SFD holds FSFD high for 
 
 ## Results
 
-Every figure below comes from one CI run of `signoff run signoff/pixel.toml` (`.ci/run` on a clean clone,
-held to 2 cores, 1483 s of wall time). Every block was simulated from its schematic with estimated wire loads, because
-no block is drawn yet. A figure is the worst over the frames, ramps or mismatch samples that its bench runs at
-that corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and
-ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+Every figure below comes from one run of `signoff run signoff/pixel.toml` on this machine (8 cores shared
+with other work, 1168 s of wall time, 146 CPU-minutes), made from the code of this revision. Every block was
+simulated from its schematic with estimated wire loads, because the pixel is not drawn yet. A figure is the
+worst over the frames, ramps, states or mismatch samples that its bench runs at that corner. The corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C,
+resistors and capacitors low).
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | range_tt, range | frame | 0 wrong frames | 0 | 0 | 0 | met |
-| unsaturated_tt, unsaturated | frame | end slope ratio at least 0.9 | 1.000 | 1.000 | 0.980 | met |
+| unsaturated_tt, unsaturated | frame | end slope ratio at least 0.9 | 0.951 | 0.950 | 0.944 | met |
 | mismatch_ctia_37p5 | mismatch, 4 dies of 8 pixels | 0 wrong pixels | 0 | 0 | 0 | met |
 | mismatch_sfd_62p5 | mismatch, 4 dies of 8 pixels | 0 wrong pixels | 0 | 0 | 0 | met |
-| dark_drift | dark | at most 200 e- at ff_hot | | | 19.2 e- | met |
-| noise | noise | at most 150 e- | 234 e- | 218 e- | 256 e- | open |
-| noise_stretch | noise | at most 75 e- | 234 e- | 218 e- | 256 e- | stretch, missed |
-| full_well | fullwell | at least 1.5 Me- at ss_cold | | 3.03 Me- | | met |
-| nonlinearity | linearity | at most 1% FS | 0.0006% | 0.0028% | 0.0011% | met |
+| dark_drift | dark | at most 200 e- at ff_hot | | | 10.3 e- | met |
+| noise | noise | at most 150 e- | 125 e- | 125 e- | 128 e- | met |
+| noise_stretch | noise | at most 75 e- | 125 e- | 125 e- | 128 e- | stretch, missed |
+| full_well | fullwell | at least 1.5 Me- at ss_cold | | 3.04 Me- | | met |
+| nonlinearity | linearity | at most 1% FS | 0.0015% | 0.0016% | 0.106% | met |
 | pixel_power | frame | at most 1.2 uW at tt | 0.768 uW | | | met |
-| pm_reset | stability | at least 60 deg | 76.5 deg | 77.7 deg | 75.2 deg | met |
-| pm_integrate | stability | at least 60 deg | 74.7 deg | 72.8 deg | 76.6 deg | met |
-| bias_startup | startup | at most 100 us | 5.1 us | 9.9 us | 2.3 us | met |
-| read_settling (own row) | frame | at most 0.3 mV at tt | 0.074 mV | | | met |
+| pm_reset | stability | at least 60 deg | 73.7 deg | 74.9 deg | 72.4 deg | met |
+| pm_integrate | stability | at least 60 deg | 69.4 deg | 69.0 deg | 70.2 deg | met |
+| bias_startup | startup | at most 100 us | 5.2 us | 14.6 us | 4.3 us | met |
+| read_settling (own row) | frame | at most 0.3 mV | 0.121 mV | 0.212 mV | 0.083 mV | met |
 | saturation_recovery (own row) | frame | 0 wrong frames | 0 | 0 | 0 | met |
+| reset_residue (own row) | residue | at most 5% | 0.36% | 2.25% | 2.25% | met |
 | model_agreement, range_step | model | 2% | | | | not built |
 | ctrl_bench, ctrl_reset | logic | 0 | | | | not built |
 | flow_slack, flow_violations | flow | 0 | | | | not built |
 
-The same run found the threshold codes 19 (tt), 14 (ss_cold) and 24 (ff_hot) in the frame bench, and 16 to 22,
-12 to 17 and 21 to 25 in the mismatch dies. The closest pixel of all the dies sampled its OUTC 7.1 mV from VTH
-at ss_cold (10.2 mV at tt, 13.2 mV at ff_hot), on the right side. The planted start-up fault of biasgen
-(`tests/faults/biasgen_startup_gate.patch`) made `bias_startup` fail, as it must.
+The same run found the threshold codes 12 (tt), 7 (ss_cold) and 16 (ff_hot) in the frame bench, and 9 to 20,
+4 to 15 and 13 to 26 in the mismatch dies. The closest pixel of all the dies sampled its OUTC 3.6 mV from VTH
+at ff_hot (6.1 mV at tt, 5.4 mV at ss_cold), on the right side. The planted start-up fault of biasgen
+(`tests/faults/biasgen_startup_gate.patch`) made `bias_startup` fail, as it must. The worst
+phase margin is the state in which another row is read, and the worst read settling is the 62.5 pA CTIA frame
+at ss_cold.
 
-The noise row is open. The reset noise that the CTIA leaves on its 64 fF input node alone is 186 to 226 e-,
-so the row needs the reset level sampled and subtracted, or a much smaller input node. Every open
+The noise bench prints each term. At ff_hot the three samples of the OTA noise give 105 e- together (start
+sample 75 e-, S1 opening 60 e-, read 56 e- alone), kT of X 40 e-, the S1 partition 58 e-, the hold cap 16 e-,
+the detector shunt 13 e- and the residue of the reset terms 3.7 e-. ngspice has no periodic noise analysis,
+so these are estimates from `.noise` in the state of each instant, with the switches' kT/C added. Every open
 item, with its figure or the part that is missing, is listed in `signoff/pending`.
 
-Two figures of the same run fall outside rows. At ff_hot the CTIA frames read up to 1.32 mV away from their
-level, because OUTC is still moving after S1 opens when its slot starts to track, and the pixel draws up to
-1.19 uW there.
+Outside CI, `make crossings` ran the block benches and a forced-CTIA 3 nA frame at ten crossings of the
+specification's ranges. Every block row was met at every crossing. The forced-CTIA 3 nA frame was not: it
+put up to 2.39 V across a device on INN or DET at six crossings, and at six crossings it left DET more than
+20 mV from VREF at the end of the 1 us mid-frame reset. `doc/crossings.md` holds every figure, and the item stands in `signoff/pending`.
 
 ## Departures from the plan
 

@@ -63,7 +63,10 @@ The last column names the run in this project that shows the fix, or says that t
      - A bright level check at ss_cold. A PMOS anti-bloom clamp either sits above VDD or leaks about 8 pA at
        ff_hot, which is 2400 e- of dark drift.
      - No clamp. The PMOS drain junctions on DET hold it near VDD + 0.5 V, and the mid-frame reset restores it.
-     - The 3 nA frames of the ``frame`` bench. The forced-CTIA 3 nA frame at the crossings has not been run yet.
+     - The 3 nA frames of the ``frame`` bench, and the forced-CTIA 3 nA frame that ``make crossings`` runs at ten
+       crossings (``doc/crossings.md``). That frame puts up to 2.39 V across a device on INN or DET at six
+       crossings, against a rating of 1.98 V, and at six crossings DET is not back within 20 mV of VREF when
+       the 1 us mid-frame reset ends. Neither is mended, and both stand in ``signoff/pending``.
    * - 8
      - medium
      - CI time. Planted faults rerun their rows at every corner, and the drawn leaves add runs, so the CPU

@@ -21,10 +21,20 @@ lint-rtl:
 	fi
 	@echo "lint-rtl: clean"
 
+MAGIC  ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+# Draw the pixel and its leaves into build/layout
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl < /dev/null
+
 .PHONY: build test slice corners crossings clean
 
-# Build everything that the benches run
-build: rtl
+# Build everything that the benches run, and the layout
+build: rtl layout
 
 # Pass the tests
 test: build lint-rtl

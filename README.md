@@ -104,6 +104,39 @@ specification's ranges. Every block row was met at every crossing. The forced-CT
 put up to 2.39 V across a device on INN or DET at six crossings, and at six crossings it left DET more than
 20 mV from VREF at the end of the 1 us mid-frame reset. `doc/crossings.md` holds every figure, and the item stands in `signoff/pending`.
 
+## Layout
+
+The pixel is drawn by `layout/pixel.tcl`, a Magic script that places the kit's device generators leaf by
+leaf and wires them with explicit paths. `make layout` writes `build/layout/pixel.gds` and a GDS file for
+each leaf that stands on its own. `layout/README.md` gives the floorplan and the metal of every line.
+
+The strongarm, insel, the range latch and the SFD are drawn and wired in the 30 x 30 um pixel, with the
+sampling MIMs and the SFD's MIM over the devices. The CTIA's region (x 9.5 to 29.5 um, y 18.7 to 29.5 um) is
+still empty. A CTIA leaf was drawn on its own (20 x 12.5 um), but it is too tall for the region and its lines
+do not reach the pixel's, so it is not in the tree. The pixel is therefore not yet checked or extracted by
+`signoff`, and every bench still simulates the schematic. Magic's own checks, made while drawing, gave no
+DRC error on the pixel and on a 2 x 2 array, and a netgen match of the pixel without the CTIA.
+
+The same Magic extractions, which are not signoff's, give these couplings from switching lines. The charge is
+the coupling times a 1.8 V swing.
+
+| onto | line | coupling | charge at full swing | extraction |
+|---|---|---|---|---|
+| INN | S1 | 0.288 fF | 0.52 fC | pixel without the CTIA |
+| INN | S1B | 0.240 fF | 0.43 fC | pixel without the CTIA |
+| INN | RSTB | 0.062 fF | 0.11 fC | CTIA leaf alone |
+| INN | RST | 0.049 fF | 0.09 fC | CTIA leaf alone |
+| INN | XFERB | 0.028 fF | 0.05 fC | CTIA leaf alone |
+| X | RST | 0.030 fF | 0.05 fC | CTIA leaf alone |
+| X | RSTB | 0.030 fF | 0.05 fC | CTIA leaf alone |
+| X | SELC | 0.019 fF | 0.03 fC | CTIA leaf alone |
+| X | CDS | 0.016 fF | 0.03 fC | CTIA leaf alone |
+| X | XFER | 0.015 fF | 0.03 fC | CTIA leaf alone |
+
+S1 and S1B swing in opposite directions as S1 opens, so their net charge onto INN is about 0.09 fC. On a
+10.6 fF Cint that is a step of about 8 mV in OUT, the same in every CTIA frame, which the read takes as part of
+the pixel's offset.
+
 ## Departures from the plan
 
 The blocks follow the plan's block table, except where a simulation showed a fault. Each change is explained
@@ -131,7 +164,7 @@ command that this project is judged by. Only a last line of `SIGNOFF PASS` from 
 | command | what it does |
 |---|---|
 | `.ci/install` | installs the Debian packages that the project uses |
-| `make build` | builds the controller for d_cosim |
+| `make build` | builds the controller for d_cosim and draws the layout |
 | `make slice` | runs the slice through its trim search and eight frames at the typical corner, reports each step as it goes, and prints its figures |
 | `make test` | passes the tests: the measurement tests, the controller's co-simulation test and its lint |
 | `make corners` | runs `signoff run signoff/pixel.toml`, every bench at every corner, as CI does |

@@ -246,3 +246,9 @@ the SH edge and then the SELC edge, which puts the load MIM back on OUT, kicked 
 was already held by then. The bench now takes the remaining step of the hold from three samples 250 ns apart,
 as it does for the SFD, and adds the difference between the hold and OUTC at the sample. The worst CTIA frame
 is 0.26 mV at ss_cold, where the 62.5 pA frame's column still settles with a time constant of about 0.4 us.
+
+## Stability operating point at ss_cold
+
+With X and the sampling cap floating between open switches, the stability deck's operating point did not
+converge at ss_cold at a gmin of 1e-15 S. Junction leakage does not enter a phase margin, so the deck returns
+to ngspice's default gmin, which moved no margin by more than 0.03 degrees.

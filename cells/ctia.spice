@@ -10,8 +10,8 @@ XMtail4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 
 * input pair
 * 6 um2 each. The pair's gate sets most of the INN capacitance, which sets the feedback factor while the
-* pixel is read. The read loop crosses over at 620 kHz here, against 460 kHz with a 10 um2 pair. The fold
-* sources and the mirror set most of the offset at any pair size.
+* pixel is read. The read loop crosses over at 460 kHz at tt with XFER closed and 660 kHz with it open.
+* The fold sources and the mirror set most of the offset at any pair size.
 XMinref fold_left VREF tail VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMininn fold_right INN tail VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -35,8 +35,9 @@ XMcnl mirror VBNC sink_left VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 
 XMcnr OUT VBNC sink_right VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wide-swing mirror
-* A long narrow mirror runs in moderate inversion at half the gm of the first cut's 2/2, so the input pair
-* sets more of the noise. It keeps the 4 um2 of gate, and with it the mirror pole and the offset share.
+* A long narrow mirror runs in moderate inversion at a lower gm than the first cut's 2/2, so the input pair
+* sets more of the noise: with all else equal the tt estimate fell from 134 to 127 e-. It keeps the 4 um2 of
+* gate and the offset share, but its pole falls with its gm, which cost about 5 degrees in reset.
 XMsinkl sink_left mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsinkr sink_right mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -60,8 +60,8 @@ proc pixel::strongarm {} {
     }
 
     # Continue the tap strips and tie them to the rails
-    draw::rect psd 23.4 0.005 29.8 0.295
-    draw::rect nsd 23.4 9.45 29.8 9.74
+    draw::rect psd 23.4 0.005 29.57 0.295
+    draw::rect nsd 23.4 9.45 29.57 9.74
     draw::rect li 23.3 0.065 29.76 0.235
     draw::rect li 23.3 9.51 29.76 9.68
     for {set x 23.9} {$x < 29.6} {set x [expr {$x + 0.68}]} {

@@ -57,12 +57,16 @@ proc rangelatch::draw {x y} {
     }
     draw::row::wire $places $tracks
 
-    # Draw the well, the taps and the rails across the pixel
+    # Draw the well and the rails across the pixel
     draw::rect nwell 0 4.44 $width 6.3
-    draw::tap p 0.2 0.025 [expr {$width - 0.2}] 0.315
-    draw::tap n 0.2 5.8 [expr {$width - 0.2}] 6.09
     draw::rect m2 0 0 $width 0.31
     draw::rect m2 0 5.59 $width 6.3
+
+    # Draw the taps
+    # They stop 0.43 um short of the right edge, so that their implants keep 0.38 um from those of the next
+    # pixel, which begin 0.075 um inside its left edge.
+    draw::tap p 0.2 0.025 [expr {$width - 0.43}] 0.315
+    draw::tap n 0.2 5.8 [expr {$width - 0.43}] 6.09
 
     # Tie the taps to the rails between the gates that reach them
     foreach column {2 5 8 12 14 17 23 26} {

@@ -114,11 +114,12 @@ The strongarm, insel, the range latch and the SFD are drawn and wired in the 30 
 sampling MIMs and the SFD's MIM over the devices. The CTIA's region (x 9.5 to 29.5 um, y 18.7 to 29.5 um) is
 still empty. A CTIA leaf was drawn on its own (20 x 12.5 um), but it is too tall for the region and its lines
 do not reach the pixel's, so it is not in the tree. The pixel is therefore not yet checked or extracted by
-`signoff`, and every bench still simulates the schematic. Magic's own checks, made while drawing, gave no
-DRC error on the pixel and on a 2 x 2 array, and a netgen match of the pixel without the CTIA. The kit's
-KLayout deck on a 2 x 2 array finds eight implant slivers (nsdm.1, psdm.1) where the tap implants of two
-pixels meet at the right edge. Three of the four bias lines (VBNC, VBPC and VBP) have no free path down
-to the CTIA's region, because the MIM plates and their keep-outs cover their met5 tracks there.
+`signoff`, and every bench still simulates the schematic. Magic's own checks and the kit's KLayout deck, run
+while drawing, gave no DRC error on the pixel and on a 2 x 2 array, and netgen matched the pixel without the
+CTIA. Three of the four bias lines (VBNC, VBPC and VBP) have no free path down to the CTIA's region, because
+the MIM plates and their keep-outs cover their met5 tracks there. Running all four across the region as row
+lines on met5 was drawn and checked clean, but it was not taken, because it would feed the bias along the
+rows rather than from each column's bias cell.
 
 The same Magic extractions, which are not signoff's, give these couplings from switching lines. The charge is
 the coupling times a 1.8 V swing.

@@ -57,8 +57,9 @@ FORCE_CTIA holds LRN low for the whole frame, and FORCE_SFD holds FSFD high for 
 
 ## Results
 
-Every figure below comes from one CI run of `signoff run signoff/pixel.toml` (`.ci/run` on a clean clone of
-this revision's circuits and benches, 8 cores, 836 s of wall time for the whole of CI). Every block was
+Every figure below comes from one CI run of `signoff run signoff/pixel.toml` (`.ci/run` on a clean clone at
+the commit that ended the tap implants short of the pixel's edge, 8 cores, 985 s of wall time for the whole of
+CI). An earlier clean run of the same circuits and benches, 836 s, gave the same figures. Every block was
 simulated from its schematic with estimated wire loads, because the pixel is not drawn yet. A figure is the
 worst over the frames, ramps, states or mismatch samples that its bench runs at that corner. The corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C,

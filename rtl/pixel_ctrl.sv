@@ -115,7 +115,8 @@ module pixel_ctrl #(
     end
 
     // Decode the outputs of the next cycle
-    // SMP keeps the sampling caps on OUTC from the mid-frame reset through INT falling, so they narrow the
+    // SMP keeps the sampling caps on OUTC in IDLE, in the level check and from the mid-frame reset through INT
+    // falling, so they narrow the
     // noise that CDS and INT freeze and hold the loop's phase margin with S1 open. Reconnecting them just
     // before INT falls would kick INN while DET still hangs on it. They come off only for the strobe and
     // while the rows are read, so that each read settles fast. The mid-frame reset waits one cycle for the

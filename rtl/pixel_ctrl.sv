@@ -116,9 +116,8 @@ module pixel_ctrl #(
 
     // Decode the outputs of the next cycle
     // SMP keeps the sampling caps on OUTC in IDLE, in the level check and from the mid-frame reset through INT
-    // falling, so they narrow the
-    // noise that CDS and INT freeze and hold the loop's phase margin with S1 open. Reconnecting them just
-    // before INT falls would kick INN while DET still hangs on it. They come off only for the strobe and
+    // falling, so they narrow the noise that CDS and INT freeze and hold the loop's phase margin with S1 open.
+    // Reconnecting them just before INT falls would kick INN while DET still hangs on it. They come off only for the strobe and
     // while the rows are read, so that each read settles fast. The mid-frame reset waits one cycle for the
     // strobe, because the CTIA in reset without the sampling caps has too little phase margin.
     // XFER moves the start sample onto Cint before SMP freezes the level check, and again in the read.

@@ -1,10 +1,7 @@
 # Pixel layout
 
 set layout_dir [file dirname [file normalize [info script]]]
-set leaves {sfd insel rangelatch strongarm}
-if {[file exists [file join $layout_dir ctia.tcl]]} {
-    lappend leaves ctia
-}
+set leaves {sfd insel rangelatch strongarm ctia}
 foreach part [concat draw $leaves] {
     source [file join $layout_dir $part.tcl]
 }
@@ -41,9 +38,6 @@ namespace eval pixel {
     # Heights of the joins in the latch band
     variable rbl_y 11.58
     variable vref_y 15.3
-
-    # Bias lines on met5, mirrored about the strongarm's axis
-    variable bias_lines {VBN 1.5 VBNC 8.6 VBPC 15.0 VBP 22.1}
 
     # Rows of the gap between the strongarm and the range latch
     variable gap_y 10.15
@@ -148,7 +142,7 @@ proc pixel::insel_nets {} {
     pixel::via2 [expr {$x_insel + 1.39}] $y_stack
     draw::via3 [expr {$x_insel + 1.39}] $y_stack
     draw::path m4 0.33 [expr {$x_insel + 1.39}] $y_stack [expr {$x_insel + 1.72}] $y_stack \
-        [expr {$x_insel + 1.72}] [lindex $pixel::ctia_region 1]
+        [expr {$x_insel + 1.72}] $ctia::inn_y
 
     # Lift NODE from its column and take it to the SFD MIM's top plate
     # Met3 stays 1.34 um from every capm, so NODE crosses under the strongarm's MIM halo at the top of
@@ -169,12 +163,15 @@ proc pixel::insel_nets {} {
         $x_vref [expr {$y_vref + 0.5}] $x_vref [expr {$y_vref + 1.1}]
     pixel::via2 $x_vref [expr {$y_vref + 1.1}]
     draw::via3 $x_vref [expr {$y_vref + 1.1}]
-    set x_riser [expr {$x_insel + 3.3}]
+    set x_riser $ctia::vref_x
     draw::path m4 0.33 $x_vref [expr {$y_vref + 1.1}] $x_vref 7.0 $x_riser 7.0 $x_riser $pixel::vref_y
     draw::via3 $x_riser $pixel::vref_y
     pixel::via2 $x_riser $pixel::vref_y x
-    draw::path m4 0.33 $x_riser $pixel::vref_y $x_riser [lindex $pixel::ctia_region 1]
     draw::path m2 0.14 $x_riser $pixel::vref_y 7.24 $pixel::vref_y
+
+    # Carry VREF on met3 past the latch to the CTIA
+    draw::path m3 0.3 $x_riser $pixel::vref_y $x_riser $ctia::vref_drop_y
+    pixel::via2 $x_riser $ctia::vref_drop_y
     draw::via1 7.24 $pixel::vref_y
     draw::path m1 0.14 7.24 $pixel::vref_y [dict get $pixel::columns VREF] $pixel::vref_y
     draw::via1 [dict get $pixel::columns VREF] $pixel::vref_y
@@ -291,27 +288,8 @@ proc pixel::sfd {} {
     draw::path m2 0.26 $sfd::x_col $y_col [lindex $ctia_region 0] $y_col
 }
 
-# Run the bias lines straight across the pixel on met5
-proc pixel::bias_lines {} {
-    variable bias_lines
-    variable size
-    foreach {line x} $bias_lines {
-        draw::rect m5 [expr {$x - 0.8}] 0 [expr {$x + 0.8}] $size
-    }
-}
-
-# Join the supplies between the bands
-# VDD also rises on met4 at the right edge from the strongarm's rail to the latch's rail. VSS joins the
-# strongarm's plates to the latch's VSS rail at the left edge.
+# Tie the strongarm's plates to the latch's VSS rail at the left edge
 proc pixel::supplies {} {
-    # Lift VDD from the strongarm's rail to the latch's rail
-    set x_vdd 29.07
-    pixel::stack $x_vdd 9.6
-    draw::path m4 0.33 $x_vdd 9.6 $x_vdd 16.45
-    draw::via3 $x_vdd 16.45
-    pixel::via2 $x_vdd 16.45
-
-    # Tie the strongarm's plates to the latch's VSS rail
     draw::via2 0.9 8.9
     draw::path m2 0.26 0.9 8.9 0.9 10.6
 }
@@ -321,7 +299,7 @@ proc pixel::supplies {} {
 proc pixel::ports {} {
     variable columns
     variable row_lines
-    variable bias_lines
+    variable size
     variable vss_rail
 
     # Label the column, row, bias and VSS lines
@@ -334,8 +312,8 @@ proc pixel::ports {} {
     foreach {line y} $row_lines {
         draw::pin $line m1 0 [expr {$y - 0.07}] 0.3 [expr {$y + 0.07}]
     }
-    foreach {line x} $bias_lines {
-        draw::pin $line m5 [expr {$x - 0.8}] 0 [expr {$x + 0.8}] 1.6
+    foreach {line y} $ctia::bias_rows {
+        draw::pin $line m5 0 [expr {$y - 0.8}] 1.6 [expr {$y + 0.8}]
     }
     draw::pin VSS m1 0 [lindex $vss_rail 0] 0.3 [lindex $vss_rail 1]
 
@@ -359,6 +337,7 @@ proc pixel::draw {} {
     pixel::insel
     pixel::latch
     pixel::sfd
+    ctia::draw 0 0
 
     # Route between the leaves and across the pixel
     puts "layout: pixel routing"
@@ -368,7 +347,7 @@ proc pixel::draw {} {
     pixel::supplies
     pixel::row_lines
     pixel::column_lines
-    pixel::bias_lines
+    ctia::bias $pixel::size
 
     puts "layout: pixel ports"
     set draw::labels 1
@@ -376,9 +355,9 @@ proc pixel::draw {} {
 }
 
 # Draw each finished leaf as its own top cell
-# The SFD leans on the latch's well tap and VSS rail, so it is written only as part of the pixel.
+# The SFD and the CTIA lean on the latch's well and rails, so they are written only as part of the pixel.
 foreach leaf $leaves {
-    if {$leaf eq "sfd"} {
+    if {$leaf in {sfd ctia}} {
         continue
     }
     puts "layout: drawing $leaf"

@@ -33,6 +33,8 @@ namespace eval pixel {
 
     # Gate lines of the CTIA and the SFD across the band above the latch, bottom to top
     variable row_lines {RST 17.10 RSTB 17.38 XFER 17.66 XFERB 17.94 CDSB 18.22 CDS 18.50}
+    variable line_pitch 0.34
+    variable line_y [dict create]
     variable vss_rail {29.7 30.0}
 
     # Heights of the joins in the latch band
@@ -263,12 +265,25 @@ proc pixel::column_lines {} {
 
 # Run the gate lines across the band above the latch, and the VSS rail along the top edge
 # SELS leaves the latch on a met2 track under the gate lines to the SFD's riser.
+# The lines spread to a pitch of 0.34 um over the CTIA, where a via can land on any of them, and close
+# up again before the right edge. The top line steps out first and back last, so the steps keep their
+# spacing.
 proc pixel::row_lines {} {
     variable size
     variable row_lines
     variable vss_rail
+    variable line_pitch
+    set count [expr {[llength $row_lines] / 2}]
+    set k 0
     foreach {line y} $row_lines {
-        draw::rect m1 0 [expr {$y - 0.07}] $size [expr {$y + 0.07}]
+        set y_spread [expr {[lindex $row_lines 1] + $k * $line_pitch}]
+        set x_out [expr {9.75 + ($count - 1 - $k) * 0.28}]
+        set x_back [expr {29.9 - ($count - 1 - $k) * 0.28}]
+        draw::rect m1 0 [expr {$y - 0.07}] $x_out [expr {$y + 0.07}]
+        draw::path m1 0.14 $x_out $y $x_out $y_spread $x_back $y_spread $x_back $y
+        draw::rect m1 $x_back [expr {$y - 0.07}] $size [expr {$y + 0.07}]
+        dict set pixel::line_y $line $y_spread
+        incr k
     }
     draw::rect m1 0 [lindex $vss_rail 0] $size [lindex $vss_rail 1]
 

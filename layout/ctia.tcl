@@ -21,16 +21,15 @@ namespace eval ctia {
     }
 
     # Drops from met4 to met2 right of the column, x and y
-    # A met3 pad there keeps 1.34 um from every capm. The drops of the top plates take the near column
-    # and the bias lines the far one.
+    # A met3 pad there keeps 1.34 um from every capm.
     variable drops {load {28.85 17.3} X {28.85 20.4} INN {28.85 23.7}}
 
     # Bias lines as met5 rows, centred on y
     # They cross the pixel along its rows, because the MIMs leave no met3 free where a column line could
-    # come down into the CTIA. VBP keeps 1.6 um from the detector pad of the pixel above.
-    variable bias_rows {VBN 18.4 VBNC 21.6 VBPC 24.8 VBP 28.0}
-    variable bias_x 29.36
-    variable bias_drop_x 29.55
+    # come down into the CTIA. VBNC keeps 1.6 um from the detector pad of the pixel above. Each drops
+    # through a via4 at bias_x and a met3 pad at the drops' x.
+    variable bias_rows {VBPC 18.4 VBP 21.6 VBN 24.8 VBNC 28.0}
+    variable bias_x 28.5
 
     # Where VREF reaches the column and INN's riser ends
     variable vref_x 29.55
@@ -47,22 +46,26 @@ namespace eval ctia {
     # Tail right of the pair, and the mirror along the top edge
     variable tail_x 23.635
     variable tail_y 26.0
-    variable mirror_x 18.235
-    variable mirror_y 28.8
+    variable mirror_x 22.59
+    variable mirror_rows {27.95 29.15}
 
     # Cascodes: the PMOS pair stacked right of the fold, the NMOS pair right of the mirror
     variable pcasc_x 21.44
     variable pcasc_y {20.5 23.05}
-    variable ncasc_x {27.24 29.09}
-    variable ncasc_y 26.85
+    variable ncasc_x 28.1
 
     # Well edge at the right, and the pocket of substrate cut from it for the NMOS switches
-    variable well_right 29.1
-    variable pocket {25.6 20.5}
+    variable well_right 29.4
+    variable pocket {22.45 20.53}
 
-    # T-switch chains, NMOS in the pocket and PMOS above it
-    variable chain_x 26.0
-    variable chain_y {19.3 21.0}
+    # T-switch columns, NMOS in the pocket and PMOS above it
+    variable tg_x 23.16
+    variable tg_rows {19.95 21.05}
+
+    # Lines under the switches that carry VBPC and VBP across to the right, and the x of the bias drops
+    variable vbpc_y 19.14
+    variable vbp_y 19.5
+    variable bias_via_x 28.83
 }
 
 # Place the MIM column and tie each plate to its net
@@ -90,7 +93,7 @@ proc ctia::capacitors {} {
     # Join each dummy's top plate to its bottom plate
     foreach name {dummy_x dummy_int} {
         lassign [dict get $plates $name] x1 y1 x2 y2
-        set y_tie [expr {($y1 + $y2) / 2.0}]
+        set y_tie [expr {$y1 + 0.3}]
         draw::rect m3 [expr {$x2 - 0.1}] [expr {$y_tie - 0.25}] [expr {$x2 + 0.62}] [expr {$y_tie + 0.25}]
         draw::path m4 0.33 [expr {$x2 - 0.5}] $y_tie [expr {$x2 + 0.38}] $y_tie
         draw::square via3 [expr {$x2 + 0.38}] $y_tie 0.2
@@ -128,12 +131,12 @@ proc ctia::drop {x y} {
 proc ctia::bias {size} {
     variable bias_rows
     variable bias_x
-    variable bias_drop_x
+    variable bias_via_x
     foreach {line y} $bias_rows {
         draw::rect m5 0 [expr {$y - 0.8}] $size [expr {$y + 0.8}]
-        draw::rect m4 [expr {$bias_x - 0.59}] [expr {$y - 0.59}] [expr {$bias_x + 0.59}] [expr {$y + 0.59}]
+        draw::rect m4 [expr {$bias_x - 0.59}] [expr {$y - 0.59}] [expr {$bias_via_x + 0.26}] [expr {$y + 0.59}]
         draw::square via4 $bias_x $y 0.8
-        ctia::drop $bias_drop_x $y
+        ctia::drop $bias_via_x $y
     }
 }
 
@@ -193,7 +196,7 @@ proc ctia::fold {} {
         draw::square pc $x_finger $y_gap 0.17
         draw::rect poly [expr {$x_finger - 0.2}] [expr {$y_gap - 0.165}] [expr {$x_finger + 0.2}] [expr {$y_gap + 0.165}]
     }
-    draw::rect li [expr {[lindex $fingers 0] - 0.165}] [expr {$y_gap - 0.085}] 23.085 [expr {$y_gap + 0.085}]
+    draw::rect li [expr {[lindex $fingers 0] - 0.165}] [expr {$y_gap - 0.085}] 22.685 [expr {$y_gap + 0.085}]
 
     # Run the sources down to the VDD rail
     foreach x_source [list $c1 $c3] {
@@ -215,7 +218,7 @@ proc ctia::fold {} {
     draw::via1 10.2 $y_left
     draw::path m1 0.23 10.2 $y_left 10.2 $y_top
     draw::via1 10.2 $y_top
-    draw::path m2 0.26 10.2 $y_top 22.085 $y_top
+    draw::path m2 0.26 10.2 $y_top $c4 $y_top
     draw::via1 $c0 $y_top
     draw::via1 $c4 $y_top
     return [dict create y_gap $y_gap right_x 20.45 left_y $y_top]
@@ -261,13 +264,22 @@ proc ctia::pair {} {
     return [dict create vref [list $f3 $y_vref] inn [list $x_inn $y_inn] columns $columns]
 }
 
-# Draw the tail as two fingers of twice the unit's width, with VBN contacted below
-# Its drain is on the outer columns, so that its source can rise through the mirror to the VSS rail.
+# Draw the tail as two fingers of twice the unit's width
+# Each gate takes one contact below, and VBN runs out from them in li, which met1 and met2 cross freely.
+# The drains are the outer columns, so that the source can rise to the VSS rail.
 proc ctia::tail {pair} {
     variable tail_x
     variable tail_y
-    draw::mos tail nfet_01v8 $tail_x $tail_y 2 2 nf 2 topc 0
+    variable bias_via_x
+    draw::mos tail nfet_01v8 $tail_x $tail_y 2 2 nf 2 topc 0 botc 0
     lassign [ctia::columns $tail_x 2 2] c0 c1 c2
+    set y_gate [expr {$tail_y - 1.3}]
+    set fingers [ctia::fingers $tail_x 2 2]
+    foreach x_finger $fingers {
+        draw::rect poly [expr {$x_finger - 0.2}] [expr {$y_gate - 0.135}] [expr {$x_finger + 0.2}] [expr {$tail_y - 1.0}]
+        ctia::poly_li $x_finger $y_gate
+    }
+    draw::rect li [expr {[lindex $fingers 0] - 0.165}] [expr {$y_gate - 0.085}] $bias_via_x [expr {$y_gate + 0.085}]
 
     # Join the pair's sources to the tail's drains
     set y_track [expr {$tail_y + 0.5}]
@@ -279,45 +291,54 @@ proc ctia::tail {pair} {
 
     # Run the source up to the VSS rail
     draw::rect m1 [expr {$c1 - 0.115}] $tail_y [expr {$c1 + 0.115}] 29.85
-    return [dict create columns [list $c0 $c1 $c2] gate_y [expr {$tail_y - 1.28}]]
+    return [dict create columns [list $c0 $c1 $c2] gate_y $y_gate track_y $y_track]
 }
 
-# Draw the sink mirror as two long fingers on a shared VSS source, along the top edge
-# Each finger takes one gate contact below, and the contacts join in li, so met1 can cross the mirror.
+# Draw the sink mirror as two long fingers in two rows, with their drains at the right end
+# The rows share one poly plate between them as their gate. Both sources rise to the VSS rail at the left
+# end, and the NMOS cascodes continue the rows at the right end.
 proc ctia::mirror {} {
     variable mirror_x
-    variable mirror_y
-    draw::mos mirror nfet_01v8 $mirror_x $mirror_y 0.5 8 nf 2 topc 0 botc 0
-    lassign [ctia::columns $mirror_x 8 2] c0 c1 c2
-    lassign [ctia::fingers $mirror_x 8 2] f0 f1
-    set y_gate [expr {$mirror_y - 0.6}]
-    foreach x_contact [list [expr {$f0 - 2.0}] [expr {$f1 + 2.0}]] {
-        draw::rect poly [expr {$x_contact - 0.2}] [expr {$y_gate - 0.165}] [expr {$x_contact + 0.2}] [expr {$mirror_y - 0.25}]
-        draw::square pc $x_contact $y_gate 0.17
-    }
-    draw::rect li [expr {$f0 - 2.165}] [expr {$y_gate - 0.085}] [expr {$f1 + 2.165}] [expr {$y_gate + 0.085}]
+    variable mirror_rows
+    variable ncasc_x
+    lassign $mirror_rows y_left y_right
+    draw::mos mirror_left nfet_01v8 $mirror_x $y_left 0.5 8 topc 0 botc 0
+    draw::mos mirror_right nfet_01v8 $mirror_x $y_right 0.5 8 topc 0 botc 0
+    lassign [ctia::columns $mirror_x 8 1] x_source x_drain
+    set y_plate [expr {($y_left + $y_right) / 2.0}]
+    draw::rect poly [expr {$mirror_x - 4.0}] [expr {$y_left + 0.325}] [expr {$mirror_x + 4.0}] [expr {$y_right - 0.325}]
+    draw::rect m1 [expr {$x_source - 0.115}] [expr {$y_left - 0.25}] [expr {$x_source + 0.115}] 29.85
 
-    # Run the source up to the VSS rail and tap the substrate under the rail
+    # Continue each row with its cascode
+    draw::mos ncasc_left nfet_01v8 $ncasc_x $y_left 0.5 1 topc 0 botc 0
+    draw::mos ncasc_right nfet_01v8 $ncasc_x $y_right 0.5 1 topc 0 botc 0
+    lassign [ctia::columns $ncasc_x 1 1] x_sink x_out
+    draw::rect poly [expr {$ncasc_x - 0.5}] [expr {$y_left + 0.325}] [expr {$ncasc_x + 0.5}] [expr {$y_right - 0.325}]
+    foreach y_row [list $y_left $y_right] {
+        draw::path m1 0.23 $x_drain $y_row $x_sink $y_row
+    }
+
+    # Tap the substrate under the VSS rail, left of the mirror
     # The tap keeps 0.4 um from the implant of the pixel above.
-    draw::rect m1 [expr {$c1 - 0.115}] $mirror_y [expr {$c1 + 0.115}] 29.85
-    draw::tap p 12.0 29.32 26.3 29.61
-    foreach x_tap {12.5 16.0 20.0 25.0} {
+    draw::tap p 11.0 29.32 17.9 29.61
+    foreach x_tap {11.5 14.5 17.5} {
         draw::mcon $x_tap 29.465
         draw::rect m1 [expr {$x_tap - 0.145}] 29.32 [expr {$x_tap + 0.145}] 29.85
     }
-    return [dict create columns [list $c0 $c1 $c2] gate_y $y_gate]
+    return [dict create plate_y $y_plate drain $x_drain cascode_drain $x_out]
 }
 
-# Draw the well of the PMOS below the pair and the VDD rail that feeds the fold
-# The well joins the range latch's well under the gate lines, so the latch's tap holds it. The rail
-# takes VDD from the latch's rail on met2 between the gate lines.
+# Draw the well of the PMOS and the VDD rail that feeds the fold
+# The well joins the range latch's well under the gate lines, so the latch's tap holds it, and leaves a
+# pocket of substrate above the lines for the NMOS halves of the switches. The rail takes VDD from the
+# latch's rail on met2 between the gate lines.
 proc ctia::well {} {
     variable vdd_y
     variable well_right
     variable pocket
     lassign $pocket x_pocket y_pocket
-    draw::rect nwell 10.45 16.8 $x_pocket 24.41
-    draw::rect nwell $x_pocket $y_pocket $well_right 24.41
+    draw::rect nwell 10.45 16.8 $x_pocket 24.6
+    draw::rect nwell $x_pocket $y_pocket $well_right 24.6
     draw::rect m1 10.5 [expr {$vdd_y - 0.13}] 18.2 [expr {$vdd_y + 0.13}]
     foreach x_drop {11.5 16.3} {
         ctia::flat_via $x_drop $vdd_y
@@ -325,69 +346,23 @@ proc ctia::well {} {
     }
 }
 
-# Draw the cascodes
-# Each runs at the unit's width over length in half its size, which leaves their density and so their
-# gate voltage as it was.
+# Draw the PMOS cascodes in the corner right of the fold
+# Each runs at the unit's width over length in half its size, which leaves its density and so its gate
+# voltage as it was. The lower one's source meets the fold's lower row and the upper one's the upper row.
 proc ctia::cascodes {} {
     variable pcasc_x
     variable pcasc_y
-    variable ncasc_x
-    variable ncasc_y
     lassign $pcasc_y y_right y_left
     draw::mos pcasc_right pfet_01v8 $pcasc_x $y_right 0.5 1 botc 0
     draw::mos pcasc_left pfet_01v8 $pcasc_x $y_left 0.5 1 topc 0
-    lassign $ncasc_x x_right x_left
-    draw::mos ncasc_right nfet_01v8 $x_right $ncasc_y 0.5 1 botc 0
-    draw::mos ncasc_left nfet_01v8 $x_left $ncasc_y 0.5 1 botc 0
-}
+    lassign [ctia::columns $pcasc_x 1 1] x_source x_drain
+    lassign [ctia::columns $ctia::fold_x 2 4] c0 c1 c2 c3 c4
+    draw::path m1 0.23 $c4 [expr {$y_right + 0.2}] $x_source [expr {$y_right + 0.2}]
+    draw::path m1 0.23 $c4 $y_left $x_source $y_left
 
-# Draw a chain of 0.42/0.15 switches on one diffusion
-# The diffusion starts at x and is centred on y. Nodes names each diffusion region in turn, and the
-# gates between them take their contacts separately. It returns the x of every region and every gate.
-proc ctia::chain {kind x y nodes} {
-    set count [expr {[llength $nodes] - 1}]
-    set x_end [expr {$x + 0.58 + $count * 0.43 - 0.28}]
-    draw::rect [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x [expr {$y - 0.21}] $x_end [expr {$y + 0.21}]
-    set regions {}
-    set gates {}
-    for {set k 0} {$k <= $count} {incr k} {
-        set x_region [draw::snap [expr {$x + 0.145 + $k * 0.43}]]
-        lappend regions $x_region
-        draw::square [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}] $x_region $y 0.17
-        draw::rect li [expr {$x_region - 0.085}] [expr {$y - 0.165}] [expr {$x_region + 0.085}] [expr {$y + 0.165}]
-        if {$k < $count} {
-            set x_gate [draw::snap [expr {$x_region + 0.215}]]
-            lappend gates $x_gate
-            draw::rect poly [expr {$x_gate - 0.075}] [expr {$y - 0.34}] [expr {$x_gate + 0.075}] [expr {$y + 0.34}]
-        }
-    }
-    return [dict create regions $regions gates $gates]
-}
-
-# Contact a gate, or two neighbouring gates on a poly bridge, at a height beside the diffusion
-# A bridged pair takes its contact over the region between its gates.
-proc ctia::gate_at {chain y first second y_contact} {
-    set gates [dict get $chain gates]
-    set x_first [lindex $gates $first]
-    if {$second eq ""} {
-        set x_contact $x_first
-        set x_last $x_first
-    } else {
-        set x_contact [lindex [dict get $chain regions] $second]
-        set x_last [lindex $gates $second]
-    }
-    set x1 [expr {$x_first - 0.075}]
-    set x2 [expr {$x_last + 0.075}]
-
-    # Run the fingers out to the bridge and the bridge out to the contact
-    # The bridge keeps 0.075 um from the diffusion.
-    set sign [expr {$y_contact > $y ? 1 : -1}]
-    set y_near [expr {$y + $sign * 0.285}]
-    foreach x_gate [list $x_first $x_last] {
-        draw::rect poly [expr {$x_gate - 0.075}] [expr {min($y, $y_near + $sign * 0.1)}] [expr {$x_gate + 0.075}] [expr {max($y, $y_near + $sign * 0.1)}]
-    }
-    draw::rect poly $x1 [expr {min($y_near, $y_contact)}] $x2 [expr {max($y_near, $y_contact)}]
-    return $x_contact
+    # Join both gates and take VBPC down to its line under the switches
+    draw::path m1 0.23 $pcasc_x [expr {$y_left - 0.57}] $pcasc_x $ctia::vbpc_y
+    return [dict create drain $x_drain]
 }
 
 # Contact poly to li, with the pads lying along x on a bridge, or along y on a single finger
@@ -414,75 +389,130 @@ proc ctia::line_mcon {x y} {
     draw::rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
-# Place the switches
-# The NMOS halves of the three T-switches share one diffusion in a pocket of substrate right above the
-# gate lines, and their gates reach down in poly to contacts on their lines. The PMOS halves share one
-# diffusion right above them in the well, with the same regions, so each node joins its pair in li.
-# The guards sit left of the pocket and reach their lines the same way.
+# Place the T-switches and their guards
+# Each column holds one half of a T-switch, its NMOS in a pocket of substrate right above the gate lines
+# and its PMOS above that in the well, joined at both ends in met1. The NMOS gates reach down in poly to
+# contacts on their lines. The PMOS gates of each switch join above the row and drop on met2 to their
+# line. Each guard sits above the middle node of its switch, and drops its gate on met2 too.
 proc ctia::switches {} {
-    variable chain_x
-    variable chain_y
+    variable tg_x
+    variable tg_rows
+    lassign $tg_rows y_n y_p
     set switches [dict create]
-    lassign $chain_y y_n y_p
 
-    # Draw the two T-switch chains
-    set nodes {INN m_r OUTC m_c X m_x INN}
-    set n_chain [ctia::chain n $chain_x $y_n $nodes]
-    set p_chain [ctia::chain p $chain_x $y_p $nodes]
-    dict set switches n_chain $n_chain
-    dict set switches p_chain $p_chain
-    foreach x_region [dict get $n_chain regions] {
-        draw::rect li [expr {$x_region - 0.085}] $y_n [expr {$x_region + 0.085}] $y_p
+    # Columns: x, nets left and right, the NMOS gate line and the PMOS gate line
+    set columns {}
+    set k 0
+    foreach {left right n_line p_line} {
+        X m_x XFER XFERB m_x INN XFER XFERB INN m_r RST RSTB m_r OUTC RST RSTB
+        OUTC m_c CDS CDSB m_c X CDS CDSB
+    } {
+        lappend columns [expr {$tg_x + $k}] $left $right $n_line $p_line
+        incr k
+    }
+    dict set switches columns $columns
+
+    # Place each half and join its NMOS and PMOS at both ends
+    foreach {x left right n_line p_line} $columns {
+        draw::mos tg_n_$x nfet_01v8 $x $y_n 0.42 0.15 topc 0 botc 0
+        draw::mos tg_p_$x pfet_01v8 $x $y_p 0.42 0.15 topc 0 botc 0
+        foreach x_pad [list [expr {$x - 0.22}] [expr {$x + 0.22}]] {
+            draw::path m1 0.23 $x_pad $y_n $x_pad $y_p
+        }
+
+        # Take the NMOS gate down to its line
+        set y_line [ctia::line $n_line]
+        draw::rect poly [expr {$x - 0.075}] $y_line [expr {$x + 0.075}] [expr {$y_n - 0.2}]
+        ctia::poly_li $x $y_line y
+        ctia::line_mcon $x $y_line
+
+        # Contact the PMOS gate above its diffusion
+        set y_contact [expr {$y_p + 0.53}]
+        draw::rect poly [expr {$x - 0.075}] [expr {$y_p + 0.2}] [expr {$x + 0.075}] $y_contact
+        draw::row::gate_contact $x $y_contact
     }
 
-    # Take the NMOS gates down to their lines
-    foreach {line first second} {RST 0 1 CDS 2 3 XFER 4 5} {
-        set y_line [ctia::line $line]
-        set x_contact [ctia::gate_at $n_chain $y_n $first $second $y_line]
-        ctia::poly_li $x_contact $y_line
-        ctia::line_mcon $x_contact $y_line
+    # Join the nodes between neighbouring columns in li at both rows
+    # The li covers the whole gap, so that a riser can leave it above the ends of the pads.
+    foreach {x left right n_line p_line} [lrange $columns 0 end-5] {
+        foreach y_row [list $y_n $y_p] {
+            draw::rect li [expr {$x + 0.22 - 0.085}] [expr {$y_row - 0.25}] [expr {$x + 0.78 + 0.085}] [expr {$y_row + 0.25}]
+        }
     }
 
-    # Contact the PMOS gates above their diffusion and drop each on met2 to its line
-    # A tap can't share its x with a contact on the next line, so each drop steps aside first.
+    # Join each switch's PMOS gates and drop them to their line
+    # A tap steps aside from the contacts on the neighbouring lines.
     set y_contact [expr {$y_p + 0.53}]
-    foreach {line first second x_tap y_step} {RSTB 0 1 27.1 17.9 CDSB 2 3 26.95 18.75 XFERB 4 5 28.8 18.5} {
-        set x_contact [ctia::gate_at $p_chain $y_p $first $second $y_contact]
-        draw::row::gate_contact $x_contact $y_contact
-        draw::via1 $x_contact $y_contact
-        set y_line [ctia::line $line]
-        draw::path m2 0.14 $x_contact $y_contact $x_contact $y_step $x_tap $y_step $x_tap $y_line
+    foreach {pair x_tap} {0 22.7 2 24.66 4 26.7} {
+        set x_first [lindex $columns [expr {$pair * 5}]]
+        set p_line [lindex $columns [expr {$pair * 5 + 4}]]
+        draw::path m1 0.23 $x_first $y_contact [expr {$x_first + 1.0}] $y_contact
+        draw::via1 $x_first $y_contact
+        set y_line [ctia::line $p_line]
+        draw::path m2 0.14 $x_first $y_contact $x_first 19.0 $x_tap 19.0 $x_tap $y_line
         ctia::flat_via $x_tap $y_line
-        draw::rect m2 [expr {$x_tap - 0.13}] $y_line [expr {$x_tap + 0.13}] $y_step
-        dict set switches $line $x_contact
+        draw::rect m2 [expr {$x_tap - 0.13}] $y_line [expr {$x_tap + 0.13}] 19.0
     }
 
-    # Draw the guards of the reset and sample switches as one chain on VREF, and the transfer guard
-    set guards [ctia::chain p 22.6 19.7 {m_r VREF m_c}]
-    dict set switches guards $guards
-    foreach {line first} {RST 0 CDS 1} {
+    # Place the guards over the middle nodes and contact each gate left of its centre
+    # The offset keeps the contact's li clear of the VREF riser on the right.
+    set y_guard 22.35
+    foreach {pair line} {0 XFER 2 RST 4 CDS} {
+        set x_middle [expr {[lindex $columns [expr {$pair * 5}]] + 0.5}]
+        set x_guard [expr {$x_middle + 0.22}]
+        draw::mos guard_$pair pfet_01v8 $x_guard $y_guard 0.42 0.15 topc 0 botc 0
+        set x_gate [expr {$x_guard - 0.12}]
+        set y_gate [expr {$y_guard + 0.53}]
+        draw::rect poly [expr {$x_guard - 0.075}] [expr {$y_guard + 0.2}] [expr {$x_guard + 0.075}] $y_gate
+        draw::row::gate_contact $x_gate $y_gate
+        draw::via1 $x_gate $y_gate
         set y_line [ctia::line $line]
-        set x_contact [ctia::gate_at $guards 19.7 $first "" $y_line]
-        ctia::poly_li $x_contact $y_line y
-        ctia::line_mcon $x_contact $y_line
-    }
-    set guard_x [ctia::chain p 24.1 19.7 {m_x VREF}]
-    dict set switches guard_x $guard_x
-    set y_line [ctia::line XFER]
-    set x_contact [ctia::gate_at $guard_x 19.7 0 "" $y_line]
-    ctia::poly_li $x_contact $y_line y
-    ctia::line_mcon $x_contact $y_line
+        draw::path m2 0.14 $x_gate $y_gate $x_gate $y_line
+        ctia::flat_via $x_gate $y_line
 
-    # Place the inverter's PMOS, the load switch's PMOS and the column switch's PMOS
-    foreach {name x w} {select_p 26.3 0.42 load_p 27.3 0.42 column_p 28.4 1} {
-        dict set switches $name [draw::mos $name pfet_01v8 $x 23.5 $w 0.15 botc 0]
-    }
+        # Fill the line between the tap and the next column's contact
+        draw::rect m1 [expr {$x_gate - 0.16}] [expr {$y_line - 0.115}] [expr {$x_gate + 0.5}] [expr {$y_line + 0.115}]
 
-    # Place the inverter's NMOS, the load switch's NMOS and the column switch's NMOS
-    foreach {name x} {select_n 27.31 load_n 28.31 column_n 29.31} {
-        dict set switches $name [draw::mos $name nfet_01v8 $x 28.6 0.42 0.15 topc 0]
+        # Lift the middle node to the guard's left end
+        draw::rect li [expr {$x_middle - 0.085}] $y_p [expr {$x_middle + 0.085}] $y_guard
+        dict set switches guard_$pair [list $x_guard $y_guard]
     }
     return $switches
+}
+
+# Bring the bias lines from their drops to the devices
+proc ctia::bias_routes {fold mirror} {
+    variable bias_via_x
+    variable vbp_y
+    variable vbpc_y
+    variable pcasc_x
+    variable ncasc_x
+    set rows [dict create {*}$ctia::bias_rows]
+
+    # Take VBP from the fold's gap down and along under the switches
+    set y_gap [dict get $fold y_gap]
+    draw::mcon 22.6 $y_gap
+    draw::path m1 0.14 22.6 $y_gap 22.6 $vbp_y 29.3 $vbp_y
+    ctia::flat_via 29.3 $vbp_y
+    draw::path m2 0.14 29.3 $vbp_y 29.3 [dict get $rows VBP] $bias_via_x [dict get $rows VBP]
+
+    # Take VBPC from the PMOS cascodes along under the switches
+    draw::path m1 0.14 $pcasc_x $vbpc_y 28.6 $vbpc_y
+    ctia::flat_via 28.6 $vbpc_y
+    draw::path m2 0.14 28.6 $vbpc_y 28.6 [dict get $rows VBPC] $bias_via_x [dict get $rows VBPC]
+
+    # Drop VBN from the tail's li onto its pad
+    set y_vbn [expr {$ctia::tail_y - 1.3}]
+    draw::mcon $bias_via_x $y_vbn
+    draw::via1 $bias_via_x $y_vbn
+
+    # Contact the NMOS cascodes' gate plate and take VBNC to its pad
+    set y_plate [dict get $mirror plate_y]
+    ctia::poly_li $ncasc_x $y_plate
+    draw::mcon $ncasc_x $y_plate
+    draw::path m1 0.23 $ncasc_x $y_plate $bias_via_x $y_plate
+    draw::via1 $bias_via_x $y_plate
+    draw::path m2 0.14 $bias_via_x $y_plate $bias_via_x [dict get $rows VBNC]
 }
 
 proc ctia::draw {x y} {
@@ -495,5 +525,6 @@ proc ctia::draw {x y} {
     set mirror [ctia::mirror]
     ctia::cascodes
     set switches [ctia::switches]
+    ctia::bias_routes $fold $mirror
     draw::origin 0 0
 }

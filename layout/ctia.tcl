@@ -22,7 +22,7 @@ namespace eval ctia {
 
     # Drops from met4 to met2 right of the column, x and y
     # A met3 pad there keeps 1.34 um from every capm.
-    variable drops {load {28.85 17.3} X {28.85 20.4} INN {28.85 23.7}}
+    variable drops {X {28.85 20.4} INN {28.85 23.7} load {29.7 24.4}}
 
     # Bias lines as met5 rows, centred on y
     # They cross the pixel along its rows, because the MIMs leave no met3 free where a column line could
@@ -33,7 +33,7 @@ namespace eval ctia {
 
     # Where VREF reaches the column and INN's riser ends
     variable vref_x 29.55
-    variable vref_drop_y 17.3
+    variable vref_drop_y 23.0
     variable inn_x 24.52
     variable inn_y 24.5
 
@@ -104,8 +104,15 @@ proc ctia::capacitors {} {
     lassign [dict get $plates cload] x1 y1 x2 y2
     draw::rect m4 23.0 [expr {$y1 + 1.0}] 23.7 [expr {$y1 + 1.5}]
 
-    # Take the top plates of Cload, CX and Cint right to their drops
-    foreach {name net} {cload load cx X cint INN} {
+    # Take Cload's top plate out low and up the right edge to its drop above the bias drops
+    lassign [dict get $plates cload] x1 y1 x2 y2
+    lassign [dict get $drops load] x_drop y_drop
+    set y_exit [expr {$y1 + 0.7}]
+    draw::path m4 0.33 [expr {$x2 - 0.5}] $y_exit $x_drop $y_exit $x_drop $y_drop
+    ctia::drop $x_drop $y_drop
+
+    # Take the top plates of CX and Cint right to their drops
+    foreach {name net} {cx X cint INN} {
         lassign [dict get $plates $name] x1 y1 x2 y2
         lassign [dict get $drops $net] x_drop y_drop
         set y_exit [expr {min(max($y_drop, $y1 + 0.28), $y2 - 0.28)}]
@@ -515,6 +522,99 @@ proc ctia::bias_routes {fold mirror} {
     draw::path m2 0.14 $bias_via_x $y_plate $bias_via_x [dict get $rows VBNC]
 }
 
+# Join the nets of the switches, the cascodes, the pair and the MIMs
+proc ctia::routes {pair mirror switches} {
+    variable pcasc_x
+    variable pcasc_y
+    variable tg_rows
+    variable drops
+    lassign $tg_rows y_n y_p
+    set columns [dict get $switches columns]
+    set x_first [lindex $columns 0]
+    set x_last [lindex $columns end-4]
+    set y_plate [dict get $mirror plate_y]
+    lassign [ctia::columns $pcasc_x 1 1] x_pcasc_source x_pcasc_drain
+    lassign $pcasc_y y_pcasc_right y_pcasc_left
+
+    # Tie the mirror's gate plate to the upper PMOS cascode's drain and the left NMOS cascode's drain
+    ctia::poly_li $x_pcasc_drain $y_plate
+    draw::mcon $x_pcasc_drain $y_plate
+    draw::path m1 0.23 $x_pcasc_drain [expr {$y_pcasc_left + 0.25}] $x_pcasc_drain $y_plate
+    set x_tie 26.2
+    ctia::poly_li $x_tie $y_plate
+    draw::mcon $x_tie $y_plate
+    set x_cascode [dict get $mirror cascode_drain]
+    lassign $ctia::mirror_rows y_left y_right
+    draw::path m1 0.14 $x_cascode [expr {$y_left - 0.25}] $x_cascode 27.4 $x_tie 27.4 $x_tie $y_plate
+
+    # Join X across the switches in li between the rows and drop it to CX's pad
+    set y_gap [expr {($y_n + $y_p) / 2.0}]
+    set x_left [expr {$x_first - 0.22}]
+    set x_right [expr {$x_last + 0.22}]
+    # The line rises in li into the PMOS pads at both ends, clear of VBP's met1 beside the first column.
+    draw::rect li [expr {$x_left - 0.085}] [expr {$y_gap - 0.085}] [expr {$x_right + 0.085}] [expr {$y_gap + 0.085}]
+    foreach x_end [list $x_left $x_right] {
+        draw::rect li [expr {$x_end - 0.085}] $y_gap [expr {$x_end + 0.085}] [expr {$y_p - 0.15}]
+    }
+    lassign [dict get $drops X] x_drop y_drop
+    draw::via1 $x_right $y_drop
+    draw::rect m2 [expr {$x_right - 0.16}] [expr {$y_drop - 0.185}] $x_drop [expr {$y_drop + 0.185}]
+
+    # Lift INN and OUTC from their middle nodes above the PMOS gate contacts
+    set y_lift [expr {$y_p + 0.53}]
+    foreach {node x_node y_top} [list INN [expr {$x_first + 1.5}] 23.7 OUTC [expr {$x_first + 3.5}] 24.3] {
+        draw::rect li [expr {$x_node - 0.085}] $y_p [expr {$x_node + 0.085}] $y_lift
+        draw::mcon $x_node $y_lift
+        draw::path m1 0.23 $x_node $y_lift $x_node $y_top
+        draw::via1 $x_node $y_top
+        dict set lifts $node $x_node
+    }
+
+    # Take INN to its pad, up the right edge and across the top to the pair
+    lassign [dict get $drops INN] x_drop y_drop
+    set x_edge 29.3
+    set y_inn [lindex [dict get $pair inn] 1]
+    draw::path m2 0.14 [dict get $lifts INN] $y_drop $x_edge $y_drop $x_edge $y_inn \
+        [lindex [dict get $pair inn] 0] $y_inn
+    draw::via1 {*}[dict get $pair inn]
+
+    # Take OUTC from the lower PMOS cascode and the switches onto Cint's bottom-plate strip
+    set y_outc 24.3
+    set x_strip 23.7
+    draw::via1 $x_pcasc_drain $y_pcasc_right
+    draw::path m2 0.14 $x_pcasc_drain $y_pcasc_right $x_pcasc_drain $y_outc [dict get $lifts OUTC] $y_outc
+    draw::via2 $x_strip $y_outc
+
+    # Take OUTC from the right NMOS cascode onto the strip over the top
+    set x_cascode [dict get $mirror cascode_drain]
+    draw::via1 $x_cascode $y_right
+    draw::path m2 0.14 $x_cascode $y_right $x_cascode 29.3 24.9 29.3 24.9 28.5
+    draw::via2 24.9 28.5
+
+    # Tie each guard's far end to the VREF line above the guards
+    # The line ends left of INN's pad and reaches the VREF riser at the right edge below it.
+    set y_vref 23.25
+    set xs {}
+    foreach pair {0 2 4} {
+        lassign [dict get $switches guard_$pair] x_guard y_guard
+        set x_pad [expr {$x_guard + 0.22}]
+        set x_rise [expr {$x_guard + 0.38}]
+        draw::rect li [expr {$x_pad - 0.085}] [expr {$y_guard - 0.085}] [expr {$x_rise + 0.085}] [expr {$y_guard + 0.085}]
+        draw::rect li [expr {$x_rise - 0.085}] $y_guard [expr {$x_rise + 0.085}] $y_vref
+        draw::mcon $x_rise $y_vref
+        draw::via1 $x_rise $y_vref 0.26
+        lappend xs $x_rise
+    }
+    set x_end [lindex $xs end]
+    draw::path m2 0.14 [lindex $xs 0] $y_vref $x_end $y_vref $x_end $ctia::vref_drop_y $ctia::vref_x $ctia::vref_drop_y
+    draw::rect m2 [expr {$x_end - 0.13}] [expr {$ctia::vref_drop_y - 0.07}] [expr {$x_end + 0.13}] $y_vref
+
+    # Tie CX's bottom-plate strip to the VREF line
+    set x_cx 24.35
+    draw::via2 $x_cx 21.9
+    draw::path m2 0.14 $x_cx 21.9 $x_cx $y_vref [lindex $xs 0] $y_vref
+}
+
 proc ctia::draw {x y} {
     draw::origin $x $y
     ctia::capacitors
@@ -526,5 +626,6 @@ proc ctia::draw {x y} {
     ctia::cascodes
     set switches [ctia::switches]
     ctia::bias_routes $fold $mirror
+    ctia::routes $pair $mirror $switches
     draw::origin 0 0
 }

@@ -165,14 +165,15 @@ proc pixel::insel_nets {} {
         $x_vref [expr {$y_vref + 0.5}] $x_vref [expr {$y_vref + 1.1}]
     pixel::via2 $x_vref [expr {$y_vref + 1.1}]
     draw::via3 $x_vref [expr {$y_vref + 1.1}]
+    # VREF leaves met4 below the CTIA's MIM column, whose load lane runs up on met4 at the right edge, and
+    # carries on up as met3 past the latch to the CTIA.
     set x_riser $ctia::vref_x
-    draw::path m4 0.33 $x_vref [expr {$y_vref + 1.1}] $x_vref 7.0 $x_riser 7.0 $x_riser $pixel::vref_y
-    draw::via3 $x_riser $pixel::vref_y
+    set y_turn 10.5
+    draw::path m4 0.33 $x_vref [expr {$y_vref + 1.1}] $x_vref 7.0 $x_riser 7.0 $x_riser $y_turn
+    draw::via3 $x_riser $y_turn
+    draw::path m3 0.3 $x_riser $y_turn $x_riser $ctia::vref_drop_y
     pixel::via2 $x_riser $pixel::vref_y x
     draw::path m2 0.14 $x_riser $pixel::vref_y 7.24 $pixel::vref_y
-
-    # Carry VREF on met3 past the latch to the CTIA
-    draw::path m3 0.3 $x_riser $pixel::vref_y $x_riser $ctia::vref_drop_y
     pixel::via2 $x_riser $ctia::vref_drop_y
     draw::via1 7.24 $pixel::vref_y
     draw::path m1 0.14 7.24 $pixel::vref_y [dict get $pixel::columns VREF] $pixel::vref_y

@@ -96,8 +96,7 @@ proc ctia::capacitors {} {
         set y_tie [expr {$y1 + 0.3}]
         draw::rect m3 [expr {$x2 - 0.1}] [expr {$y_tie - 0.25}] [expr {$x2 + 0.62}] [expr {$y_tie + 0.25}]
         draw::path m4 0.33 [expr {$x2 - 0.5}] $y_tie [expr {$x2 + 0.38}] $y_tie
-        draw::square via3 [expr {$x2 + 0.38}] $y_tie 0.2
-        draw::square m4 [expr {$x2 + 0.38}] $y_tie 0.33
+        draw::via3 [expr {$x2 + 0.38}] $y_tie
     }
 
     # Tie Cload's bottom plate to the SFD MIM's VSS strip
@@ -338,7 +337,7 @@ proc ctia::mirror {} {
 # Draw the well of the PMOS and the VDD rail that feeds the fold
 # The well joins the range latch's well under the gate lines, so the latch's tap holds it, and leaves a
 # pocket of substrate above the lines for the NMOS halves of the switches. The rail takes VDD from the
-# latch's rail on met2 between the gate lines.
+# latch's rail on met2 between the gate lines, right of the end of the SFD's SELS track.
 proc ctia::well {} {
     variable vdd_y
     variable well_right
@@ -347,7 +346,7 @@ proc ctia::well {} {
     draw::rect nwell 10.45 16.8 $x_pocket 24.6
     draw::rect nwell $x_pocket $y_pocket $well_right 24.6
     draw::rect m1 10.5 [expr {$vdd_y - 0.13}] 18.2 [expr {$vdd_y + 0.13}]
-    foreach x_drop {11.5 16.3} {
+    foreach x_drop {18.0} {
         ctia::flat_via $x_drop $vdd_y
         draw::path m2 0.26 $x_drop $vdd_y $x_drop 16.5
     }

@@ -27,6 +27,8 @@ Vxferb xferb_drive 0 {(1-transfer_level)*vdd}
 Rxferb xferb_drive xferb 1k
 Vselc selc_drive 0 {select_level*vdd}
 Rselc selc_drive selc 1k
+Vselcb selcb_drive 0 {(1-select_level)*vdd}
+Rselcb selcb_drive selcb 1k
 Vsels sels_drive 0 0
 Rsels sels_drive sels 1k
 Vsmp smp_drive 0 {sample_level*vdd}
@@ -53,12 +55,12 @@ Rs0b s0b_drive s0b 1k
 * take a test current into INN and into OUT, which gives the pin impedance matrix Z. The OTA is the only
 * non-reciprocal part, and its return ratio is T = z12 (z12 - z21) / (z11 z22 - z12^2). This matched a
 * Tian probe on the input gate within 0.1 degree.
-Xinn vdd vref vrs rst rstb cds cdsb xfer xferb selc sels smp smpb s1 s1b s2 s2b s0 s0b inn_a out_a pixel_front
+Xinn vdd vref vrs rst rstb cds cdsb xfer xferb selc selcb sels smp smpb s1 s1b s2 s2b s0 s0b inn_a out_a pixel_front
 Itest_inn 0 inn_a dc 0 ac 1
-Xout vdd vref vrs rst rstb cds cdsb xfer xferb selc sels smp smpb s1 s1b s2 s2b s0 s0b inn_b out_b pixel_front
+Xout vdd vref vrs rst rstb cds cdsb xfer xferb selc selcb sels smp smpb s1 s1b s2 s2b s0 s0b inn_b out_b pixel_front
 Itest_out 0 out_b dc 0 ac 1
 
-.subckt pixel_front vdd vref vrs rst rstb cds cdsb xfer xferb selc sels smp smpb s1 s1b s2 s2b s0 s0b inn out
+.subckt pixel_front vdd vref vrs rst rstb cds cdsb xfer xferb selc selcb sels smp smpb s1 s1b s2 s2b s0 s0b inn out
 
 * bias
 Xbias vdd 0 vbn vbnc vbpc vbp iunit biasgen
@@ -73,7 +75,7 @@ Rdet det vref 100G
 * The SFD reset takes CDS, as in the pixel.
 Xinsel vdd 0 det inn node vref s1 s1b s2 s2b s0 s0b insel
 Xsfd vdd 0 node vrs cds sels col sfd
-Xctia vdd 0 inn vref out rst rstb cds cdsb xfer xferb selc col vbn vbnc vbpc vbp ctia
+Xctia vdd 0 inn vref out rst rstb cds cdsb xfer xferb selc selcb col vbn vbnc vbpc vbp ctia
 
 * hold the operating point
 * With Cint open at DC, OUT would rail while integrating. A 1 PH inductor ties OUT to INN at DC only,

@@ -1,6 +1,6 @@
 * ctia
 
-.subckt ctia VDD VSS INN VREF OUT RST RSTB CDS CDSB XFER XFERB SELC COL VBN VBNC VBPC VBP
+.subckt ctia VDD VSS INN VREF OUT RST RSTB CDS CDSB XFER XFERB SELC SELCB COL VBN VBNC VBPC VBP
 
 * tail, four VBN units for 200 nA
 XMtail1 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,11 +28,12 @@ XMtopr4 fold_right VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 * cascodes, 100 nA each
 * The PMOS runs at four times the density of a VBP unit and the NMOS at twice that of a VBN unit, so
 * each drops 25 to 50 mV more Vgs than the cascode lines assume. The fold node then sits higher, which
-* keeps the PMOS cascode saturated with OUT at 1.2 V and VDD at 1.62 V.
-XMcpl mirror VBPC fold_left VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcpr OUT VBPC fold_right VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcnl mirror VBNC sink_left VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcnr OUT VBNC sink_right VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeps the PMOS cascode saturated with OUT at 1.2 V and VDD at 1.62 V. They are drawn at half the
+* width and length of the first cut, the same ratio, so that each fits at the end of its row.
+XMcpl mirror VBPC fold_left VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcpr OUT VBPC fold_right VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcnl mirror VBNC sink_left VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcnr OUT VBNC sink_right VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wide-swing mirror
 * A long narrow mirror runs in moderate inversion at a lower gm than the first cut's 2/2, so the input pair
@@ -84,22 +85,18 @@ XMtni xfer_middle XFER INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 XMtpi xfer_middle XFERB INN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMtguard xfer_middle XFER VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* SELC complement
-XMselinvn selcb SELC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
-XMselinvp selcb SELC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
-
 * output load while not read
 * A MIM loads OUT whenever SELC is open. It holds the loop's phase margin while the other rows are read,
 * when S1 is open, the sampling caps are off and OUT would see nothing but the wire, and it narrows the
 * noise band at the start sample and at S1 opening. It comes off while COL loads OUT, so the read settles fast.
-XMloadn OUT selcb load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMloadp OUT SELC load VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMloadn OUT SELCB load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMloadp OUT SELC load VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as wide as XMselp, whose row it shares
 XCload load VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF at tt
 
 * column switch
 * COL sits near VREF, where the NMOS has little drive, so the PMOS is the wider one. Near 0.85 V at
 * ss_cold both are weak (about 0.5 MOhm), which still leaves the COL pole above 1 MHz.
 XMseln OUT SELC COL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMselp OUT selcb COL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9 kOhm at VREF at tt
+XMselp OUT SELCB COL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9 kOhm at VREF at tt
 
 .ends ctia

@@ -1,6 +1,6 @@
 * rangelatch
 
-.subckt rangelatch VDD VSS BRIGHT FSFD CMP LRN INT SEL RBL S0 S0B S1 S1B S2 S2B SELC SELS
+.subckt rangelatch VDD VSS BRIGHT FSFD CMP LRN INT SEL RBL S0 S0B S1 S1B S2 S2B SELC SELCB SELS
 * Every device is 0.42/0.15: the gates switch once a frame and drive only switch gates and RBL
 
 * Form D from BRIGHT or FSFD

@@ -54,6 +54,17 @@ namespace eval ctia {
     variable pcasc_y {20.5 23.05}
     variable ncasc_x 28.1
 
+    # Selection switches: x of the load and column gates, y of the PMOS and NMOS rows, and the SELC and
+    # SELCB tracks
+    variable select_x {28.14 28.58}
+    variable select_rows {24.25 26.46}
+    variable selc_y 25.52
+    variable selcb_y 25.97
+
+    # Height of COL's track along the top edge, and where VBN leaves the tail's li
+    variable col_y 29.62
+    variable vbn_x 27.15
+
     # Well edge at the right, and the pocket of substrate cut from it for the NMOS switches
     variable well_right 29.4
     variable pocket {22.45 20.53}
@@ -141,7 +152,7 @@ proc ctia::bias {size} {
     foreach {line y} $bias_rows {
         draw::rect m5 0 [expr {$y - 0.8}] $size [expr {$y + 0.8}]
         draw::rect m4 [expr {$bias_x - 0.59}] [expr {$y - 0.59}] [expr {$bias_via_x + 0.26}] [expr {$y + 0.59}]
-        draw::square via4 $bias_x $y 0.8
+        draw::square via4 $bias_x $y 1.18
         ctia::drop $bias_via_x $y
     }
 }
@@ -224,7 +235,7 @@ proc ctia::fold {} {
     draw::via1 10.2 $y_left
     draw::path m1 0.23 10.2 $y_left 10.2 $y_top
     draw::via1 10.2 $y_top
-    draw::path m2 0.26 10.2 $y_top $c4 $y_top
+    draw::path m2 0.26 10.2 $y_top 22.085 $y_top
     draw::via1 $c0 $y_top
     draw::via1 $c4 $y_top
     return [dict create y_gap $y_gap right_x 20.45 left_y $y_top]
@@ -285,7 +296,7 @@ proc ctia::tail {pair} {
         draw::rect poly [expr {$x_finger - 0.2}] [expr {$y_gate - 0.135}] [expr {$x_finger + 0.2}] [expr {$tail_y - 1.0}]
         ctia::poly_li $x_finger $y_gate
     }
-    draw::rect li [expr {[lindex $fingers 0] - 0.165}] [expr {$y_gate - 0.085}] $bias_via_x [expr {$y_gate + 0.085}]
+    draw::rect li [expr {[lindex $fingers 0] - 0.165}] [expr {$y_gate - 0.085}] [expr {$ctia::vbn_x + 0.085}] [expr {$y_gate + 0.085}]
 
     # Join the pair's sources to the tail's drains
     set y_track [expr {$tail_y + 0.5}]
@@ -354,7 +365,8 @@ proc ctia::well {} {
 
 # Draw the PMOS cascodes in the corner right of the fold
 # Each runs at the unit's width over length in half its size, which leaves its density and so its gate
-# voltage as it was. The lower one's source meets the fold's lower row and the upper one's the upper row.
+# voltage as it was. The lower one's source meets the fold's lower row on its left, and the upper one's
+# source is on its right, where the fold's upper track ends.
 proc ctia::cascodes {} {
     variable pcasc_x
     variable pcasc_y
@@ -364,7 +376,7 @@ proc ctia::cascodes {} {
     lassign [ctia::columns $pcasc_x 1 1] x_source x_drain
     lassign [ctia::columns $ctia::fold_x 2 4] c0 c1 c2 c3 c4
     draw::path m1 0.23 $c4 [expr {$y_right + 0.2}] $x_source [expr {$y_right + 0.2}]
-    draw::path m1 0.23 $c4 $y_left $x_source $y_left
+    draw::via1 $x_drain [expr {$y_left + 0.4}]
 
     # Join both gates and take VBPC down to its line under the switches
     draw::path m1 0.23 $pcasc_x [expr {$y_left - 0.57}] $pcasc_x $ctia::vbpc_y
@@ -372,10 +384,16 @@ proc ctia::cascodes {} {
 }
 
 # Contact poly to li, with the pads lying along x on a bridge, or along y on a single finger
+# Across puts the poly along y and the li along x, for a finger that has a gate close on each side.
 proc ctia::poly_li {x y {along x}} {
     if {$along eq "x"} {
         set wide 0.165
         set narrow 0.135
+        set li_x 0.165
+        set li_y 0.085
+    } elseif {$along eq "across"} {
+        set wide 0.135
+        set narrow 0.165
         set li_x 0.165
         set li_y 0.085
     } else {
@@ -507,10 +525,12 @@ proc ctia::bias_routes {fold mirror} {
     ctia::flat_via 28.6 $vbpc_y
     draw::path m2 0.14 28.6 $vbpc_y 28.6 [dict get $rows VBPC] $bias_via_x [dict get $rows VBPC]
 
-    # Drop VBN from the tail's li onto its pad
+    # Take VBN from the end of the tail's li to its pad
+    # The li stops short of the selection switches, and met2 carries VBN over them.
     set y_vbn [expr {$ctia::tail_y - 1.3}]
-    draw::mcon $bias_via_x $y_vbn
-    draw::via1 $bias_via_x $y_vbn
+    draw::mcon $ctia::vbn_x $y_vbn
+    draw::via1 $ctia::vbn_x $y_vbn 0.26
+    draw::path m2 0.14 $ctia::vbn_x $y_vbn $bias_via_x $y_vbn
 
     # Contact the NMOS cascodes' gate plate and take VBNC to its pad
     set y_plate [dict get $mirror plate_y]
@@ -534,23 +554,23 @@ proc ctia::routes {pair mirror switches} {
     set y_plate [dict get $mirror plate_y]
     lassign [ctia::columns $pcasc_x 1 1] x_pcasc_source x_pcasc_drain
     lassign $pcasc_y y_pcasc_right y_pcasc_left
+    lassign $ctia::mirror_rows y_left y_right
 
     # Tie the mirror's gate plate to the upper PMOS cascode's drain and the left NMOS cascode's drain
-    ctia::poly_li $x_pcasc_drain $y_plate
-    draw::mcon $x_pcasc_drain $y_plate
-    draw::path m1 0.23 $x_pcasc_drain [expr {$y_pcasc_left + 0.25}] $x_pcasc_drain $y_plate
+    ctia::poly_li $x_pcasc_source $y_plate
+    draw::mcon $x_pcasc_source $y_plate
+    draw::path m1 0.23 $x_pcasc_source [expr {$y_pcasc_left + 0.25}] $x_pcasc_source $y_plate
     set x_tie 26.2
     ctia::poly_li $x_tie $y_plate
     draw::mcon $x_tie $y_plate
     set x_cascode [dict get $mirror cascode_drain]
-    lassign $ctia::mirror_rows y_left y_right
     draw::path m1 0.14 $x_cascode [expr {$y_left - 0.25}] $x_cascode 27.4 $x_tie 27.4 $x_tie $y_plate
 
     # Join X across the switches in li between the rows and drop it to CX's pad
+    # The line rises in li into the PMOS pads at both ends, clear of VBP's met1 beside the first column.
     set y_gap [expr {($y_n + $y_p) / 2.0}]
     set x_left [expr {$x_first - 0.22}]
     set x_right [expr {$x_last + 0.22}]
-    # The line rises in li into the PMOS pads at both ends, clear of VBP's met1 beside the first column.
     draw::rect li [expr {$x_left - 0.085}] [expr {$y_gap - 0.085}] [expr {$x_right + 0.085}] [expr {$y_gap + 0.085}]
     foreach x_end [list $x_left $x_right] {
         draw::rect li [expr {$x_end - 0.085}] $y_gap [expr {$x_end + 0.085}] [expr {$y_p - 0.15}]
@@ -561,41 +581,47 @@ proc ctia::routes {pair mirror switches} {
 
     # Lift INN and OUTC from their middle nodes above the PMOS gate contacts
     set y_lift [expr {$y_p + 0.53}]
-    foreach {node x_node y_top} [list INN [expr {$x_first + 1.5}] 23.7 OUTC [expr {$x_first + 3.5}] 24.3] {
+    foreach {node x_node y_top} [list INN [expr {$x_first + 1.5}] 27.2 OUTC [expr {$x_first + 3.5}] 24.3] {
         draw::rect li [expr {$x_node - 0.085}] $y_p [expr {$x_node + 0.085}] $y_lift
         draw::mcon $x_node $y_lift
         draw::path m1 0.23 $x_node $y_lift $x_node $y_top
-        draw::via1 $x_node $y_top
         dict set lifts $node $x_node
     }
 
-    # Take INN to its pad, up the right edge and across the top to the pair
+    # Take INN to its pad on met2, and on met2 from the top of its lift to the pair
+    # The lift climbs in met1 under every met2 track it crosses.
+    set x_inn [dict get $lifts INN]
     lassign [dict get $drops INN] x_drop y_drop
-    set x_edge 29.3
-    set y_inn [lindex [dict get $pair inn] 1]
-    draw::path m2 0.14 [dict get $lifts INN] $y_drop $x_edge $y_drop $x_edge $y_inn \
-        [lindex [dict get $pair inn] 0] $y_inn
-    draw::via1 {*}[dict get $pair inn]
+    draw::via1 $x_inn $y_drop
+    draw::path m2 0.14 $x_inn $y_drop $x_drop $y_drop
+    lassign [dict get $pair inn] x_pair_inn y_pair_inn
+    draw::via1 $x_inn $y_pair_inn
+    draw::path m2 0.14 $x_inn $y_pair_inn $x_pair_inn $y_pair_inn
+    draw::via1 $x_pair_inn $y_pair_inn
 
-    # Take OUTC from the lower PMOS cascode and the switches onto Cint's bottom-plate strip
+    # Take OUTC from the lower PMOS cascode and from the switches onto Cint's bottom-plate strip
+    # The cascode's run steps right of the fold's via on the upper cascode's source.
     set y_outc 24.3
-    set x_strip 23.7
+    set x_step 22.5
     draw::via1 $x_pcasc_drain $y_pcasc_right
-    draw::path m2 0.14 $x_pcasc_drain $y_pcasc_right $x_pcasc_drain $y_outc [dict get $lifts OUTC] $y_outc
-    draw::via2 $x_strip $y_outc
+    draw::path m2 0.14 $x_pcasc_drain $y_pcasc_right $x_step $y_pcasc_right $x_step $y_outc 23.7 $y_outc
+    draw::via2 23.7 $y_outc
+    set x_outc [dict get $lifts OUTC]
+    draw::via1 $x_outc $y_outc
+    draw::path m2 0.14 $x_outc $y_outc 24.9 $y_outc
+    draw::via2 24.9 $y_outc
 
-    # Take OUTC from the right NMOS cascode onto the strip over the top
-    set x_cascode [dict get $mirror cascode_drain]
-    draw::via1 $x_cascode $y_right
-    draw::path m2 0.14 $x_cascode $y_right $x_cascode 29.3 24.9 29.3 24.9 28.5
-    draw::via2 24.9 28.5
+    # Bring the pixel's OUTC line across the top onto the strip
+    set y_line 27.8
+    draw::path m2 0.14 9.5 $y_line 23.7 $y_line
+    draw::via2 23.7 $y_line
 
     # Tie each guard's far end to the VREF line above the guards
     # The line ends left of INN's pad and reaches the VREF riser at the right edge below it.
     set y_vref 23.25
     set xs {}
-    foreach pair {0 2 4} {
-        lassign [dict get $switches guard_$pair] x_guard y_guard
+    foreach column {0 2 4} {
+        lassign [dict get $switches guard_$column] x_guard y_guard
         set x_pad [expr {$x_guard + 0.22}]
         set x_rise [expr {$x_guard + 0.38}]
         draw::rect li [expr {$x_pad - 0.085}] [expr {$y_guard - 0.085}] [expr {$x_rise + 0.085}] [expr {$y_guard + 0.085}]
@@ -612,6 +638,113 @@ proc ctia::routes {pair mirror switches} {
     set x_cx 24.35
     draw::via2 $x_cx 21.9
     draw::path m2 0.14 $x_cx 21.9 $x_cx $y_vref [lindex $xs 0] $y_vref
+
+    # Bring VREF to the pair's gates
+    # It leaves the pair in li under the mirror's met1, rises to met1 past the tail's gate contacts and
+    # drops onto the VREF line through the gap in OUTC's met2.
+    lassign [dict get $pair vref] x_vref_gate y_vref_gate
+    set y_cross 24.6
+    set x_turn 20.6
+    set x_up 22.0
+    set x_down 24.2
+    draw::rect li $x_vref_gate [expr {$y_vref_gate - 0.085}] [expr {$x_turn + 0.085}] [expr {$y_vref_gate + 0.085}]
+    draw::rect li [expr {$x_turn - 0.085}] [expr {$y_cross - 0.085}] [expr {$x_turn + 0.085}] $y_vref_gate
+    draw::rect li $x_turn [expr {$y_cross - 0.085}] [expr {$x_up + 0.085}] [expr {$y_cross + 0.085}]
+    draw::mcon $x_up $y_cross
+    draw::path m1 0.14 $x_up $y_cross $x_down $y_cross
+    draw::via1 $x_down $y_cross 0.26
+    draw::path m2 0.14 $x_down $y_cross $x_down $y_vref
+}
+
+# Draw the load and column switches and bring SELC and SELCB to them from the range latch
+# The PMOS row in the well and the NMOS row above it both read load, OUTC and COL from left to right, so
+# the three columns join straight up in met1. Their gates cross between the rows: a poly jog ties the load
+# PMOS to the column NMOS on SELC, and li ties the column PMOS to the load NMOS on SELCB.
+proc ctia::selection {} {
+    variable select_x
+    variable select_rows
+    variable selc_y
+    variable selcb_y
+    variable col_y
+    variable drops
+    lassign $select_x x_load x_column
+    lassign $select_rows y_p y_n
+    set x_left [expr {$x_load - 0.22}]
+    set x_middle [expr {$x_load + 0.22}]
+    set x_right [expr {$x_column + 0.22}]
+
+    # Place the devices
+    draw::mos load_p pfet_01v8 $x_load $y_p 1 0.15 topc 0 botc 0
+    draw::mos column_p pfet_01v8 $x_column $y_p 1 0.15 topc 0 botc 0
+    draw::mos load_n nfet_01v8 $x_load $y_n 0.42 0.15 topc 0 botc 0
+    draw::mos column_n nfet_01v8 $x_column $y_n 0.42 0.15 topc 0 botc 0
+    draw::rect nwell [expr {$x_load - 0.545}] 24.5 $ctia::well_right [expr {$y_p + 0.68}]
+
+    # Tie the load PMOS to the column NMOS on SELC with a poly jog out to its contact
+    set y_gate_top [expr {$y_p + 0.63}]
+    set y_n_bottom [expr {$y_n - 0.34}]
+    set x_selc 29.3
+    draw::rect poly [expr {$x_load - 0.075}] $y_gate_top [expr {$x_load + 0.075}] [expr {$selc_y + 0.075}]
+    draw::rect poly [expr {$x_load - 0.075}] [expr {$selc_y - 0.075}] $x_selc [expr {$selc_y + 0.075}]
+    draw::rect poly [expr {$x_column - 0.075}] [expr {$selc_y - 0.075}] [expr {$x_column + 0.075}] $y_n_bottom
+    ctia::poly_li $x_selc $selc_y
+    ctia::line_mcon $x_selc $selc_y
+    draw::via1 $x_selc $selc_y 0.26
+
+    # Tie the column PMOS to the load NMOS on SELCB in li under the columns
+    set y_low [expr {$y_p + 0.82}]
+    set x_selcb [expr {$x_left - 0.45}]
+    draw::rect poly [expr {$x_column - 0.075}] $y_gate_top [expr {$x_column + 0.075}] $y_low
+    ctia::poly_li $x_column $y_low across
+    draw::rect poly [expr {$x_load - 0.075}] $selcb_y [expr {$x_load + 0.075}] $y_n_bottom
+    ctia::poly_li $x_load $selcb_y across
+    draw::rect li [expr {$x_middle - 0.085}] [expr {$y_low - 0.085}] $x_column [expr {$y_low + 0.085}]
+    draw::rect li [expr {$x_middle - 0.085}] [expr {$y_low - 0.085}] [expr {$x_middle + 0.085}] [expr {$selcb_y + 0.085}]
+    draw::rect li $x_selcb [expr {$selcb_y - 0.085}] [expr {$x_middle + 0.085}] [expr {$selcb_y + 0.085}]
+    draw::mcon $x_selcb $selcb_y
+    draw::via1 $x_selcb $selcb_y 0.26
+
+    # Bring SELC and SELCB up from the latch beside the fold and across to their contacts
+    # Both pass under the fold's left track in met1, over the upper PMOS cascode's gate.
+    set y_top 16.93
+    set x_up_selc 21.62
+    set x_up_selcb 21.2
+    set y_under {22.95 24.1}
+    draw::path m2 0.14 20.535 $y_top 20.535 17.4 $x_up_selc 17.4 $x_up_selc [lindex $y_under 0]
+    draw::path m2 0.14 $x_up_selc [lindex $y_under 1] $x_up_selc $selc_y $x_selc $selc_y
+    draw::path m2 0.14 18.845 $y_top 18.845 18.95 $x_up_selcb 18.95 $x_up_selcb [lindex $y_under 0]
+    draw::path m2 0.14 $x_up_selcb [lindex $y_under 1] $x_up_selcb $selcb_y $x_selcb $selcb_y
+    foreach x_under [list $x_up_selc $x_up_selcb] {
+        draw::path m1 0.14 $x_under [lindex $y_under 0] $x_under [lindex $y_under 1]
+        foreach y_via $y_under {
+            draw::via1 $x_under $y_via 0.26
+        }
+    }
+
+    # Join the rows in each column
+    foreach x_link [list $x_left $x_middle $x_right] {
+        draw::path m1 0.23 $x_link $y_p $x_link $y_n
+    }
+
+    # Take the load from the PMOS row to Cload's pad
+    lassign [dict get $drops load] x_drop y_drop
+    set y_load 24.28
+    draw::via1 $x_left $y_load 0.26
+    draw::path m2 0.14 $x_left $y_load $x_drop $y_load
+
+    # Join OUTC to the pixel's OUTC line and to the right NMOS cascode's drain
+    set x_cascode [expr {$ctia::ncasc_x + 0.645}]
+    lassign $ctia::mirror_rows y_left y_right
+    draw::via1 $x_middle $y_n 0.26
+    draw::via1 $x_cascode $y_right
+    draw::path m2 0.14 $x_middle $y_n $x_middle $y_right $x_cascode $y_right
+    draw::path m2 0.14 23.7 27.8 $x_middle 27.8
+
+    # Take COL from its track along the top edge down beside the switches
+    set x_col 29.25
+    draw::path m1 0.23 $x_right $y_n $x_col $y_n
+    draw::via1 $x_col $y_n 0.26
+    draw::path m2 0.14 9.5 $col_y $x_col $col_y $x_col $y_n
 }
 
 proc ctia::draw {x y} {
@@ -626,5 +759,6 @@ proc ctia::draw {x y} {
     set switches [ctia::switches]
     ctia::bias_routes $fold $mirror
     ctia::routes $pair $mirror $switches
+    ctia::selection
     draw::origin 0 0
 }

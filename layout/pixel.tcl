@@ -56,12 +56,12 @@ proc pixel::strongarm {} {
     }
 
     # Continue the tap strips and tie them to the rails
-    draw::rect psd 23.4 0.005 29.57 0.295
+    draw::rect psd 23.4 0.125 29.57 0.295
     draw::rect nsd 23.4 9.45 29.57 9.74
-    draw::rect li 23.3 0.065 29.76 0.235
+    draw::rect li 23.3 0.065 29.76 0.295
     draw::rect li 23.3 9.51 29.76 9.68
     for {set x 23.9} {$x < 29.6} {set x [expr {$x + 0.68}]} {
-        draw::square psc $x 0.15 0.17
+        draw::square psc $x 0.21 0.17
         draw::square nsc $x 9.595 0.17
         draw::square mcon $x 0.15 0.17
         draw::square mcon $x 9.595 0.17
@@ -251,7 +251,7 @@ proc pixel::column_lines {} {
     }
 
     # Take OUTC up to the CTIA region
-    draw::path m2 0.14 $outc_x 7.7 $outc_x 29.3 [lindex $ctia_region 0] 29.3
+    draw::path m2 0.14 $outc_x 7.7 $outc_x 27.8 [lindex $ctia_region 0] 27.8
 
     # Drop VDD onto both rails
     set x_vdd [dict get $columns VDD]
@@ -298,10 +298,10 @@ proc pixel::sfd {} {
     sfd::draw 0 0
     pixel::via2 22.3 10.655 x
 
-    # Offer COL to the CTIA region from the select PMOS's COL column
-    set y_col 23.5
+    # Offer COL to the CTIA along the top edge from the select PMOS's COL column
+    set y_col 28.6
     draw::via1 $sfd::x_col $y_col
-    draw::path m2 0.26 $sfd::x_col $y_col [lindex $ctia_region 0] $y_col
+    draw::path m2 0.14 $sfd::x_col $y_col $sfd::x_col $ctia::col_y [lindex $ctia_region 0] $ctia::col_y
 }
 
 # Tie the strongarm's plates to the latch's VSS rail at the left edge

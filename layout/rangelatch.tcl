@@ -69,9 +69,16 @@ proc rangelatch::draw {x y} {
     draw::tap n 0.2 5.8 [expr {$width - 0.43}] 6.09
 
     # Tie the taps to the rails between the gates that reach them
-    foreach column {2 5 8 12 14 17 23 26} {
-        set x_tap [dict get $places c$column]
-        foreach y_tap {0.17 5.945} {
+    # Column 17's tie moves to the middle of the VDD rail's piece between the gaps for SELS and SELCB, which
+    # would otherwise float.
+    set x_piece [expr {([dict get $places s16nl] + [dict get $places s17p]) / 2.0}]
+    set ties {}
+    foreach column {2 5 8 12 14 23 26} {
+        lappend ties [dict get $places c$column] {0.17 5.945}
+    }
+    lappend ties $x_piece 5.945
+    foreach {x_tap heights} $ties {
+        foreach y_tap $heights {
             draw::mcon $x_tap $y_tap
             draw::rect m1 [expr {$x_tap - 0.16}] [expr {$y_tap - 0.13}] [expr {$x_tap + 0.16}] [expr {$y_tap + 0.13}]
             draw::rect m2 [expr {$x_tap - 0.16}] [expr {$y_tap - 0.13}] [expr {$x_tap + 0.16}] [expr {$y_tap + 0.13}]
@@ -143,10 +150,10 @@ proc rangelatch::draw {x y} {
     draw::pin RBL m1 [expr {$x_drop - 0.13}] [expr {$y_rbl - 0.07}] $x_drop [expr {$y_rbl + 0.07}]
 
     # Take the other outputs to the edges
-    # SELS and SELC rise to the top edge on met2 through gaps in the VDD rail, and the switch drives drop
-    # to insel on met1.
+    # SELS, SELCB and SELC rise to the top edge on met2 through gaps in the VDD rail, and the switch drives
+    # drop to insel on met1.
     foreach {port member edge} {
-        SELS s16nl up SELC s19nl up
+        SELS s16nl up SELCB s17p up SELC s19nl up
         S1B s22nr down S1 s25pl down S2B s25nr down S2 s28pl down S0 s28nr down S0B s30p down
     } {
         set x_port [dict get $places $member]

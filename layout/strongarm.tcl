@@ -229,7 +229,8 @@ proc strongarm::draw {x y} {
     draw::rect m1 0 0.53 $width 0.67
     draw::rect m1 0 0 $width 0.3
     draw::rect m1 0 9.35 $width 9.85
-    draw::tap p 0.2 0.005 [expr {$width - 0.2}] 0.295
+    draw::tap p 0.2 0.125 [expr {$width - 0.2}] 0.295
+    draw::rect li 0.24 0.065 [expr {$width - 0.24}] 0.295
     draw::tap n 0.2 9.45 [expr {$width - 0.2}] 9.74
     draw::rect nwell 0 6.95 $width 9.92
     foreach x_tap {1.2 4.2 10.5 13.1 19.4 22.4} {

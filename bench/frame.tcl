@@ -92,15 +92,15 @@ for {set index 0} {$index < [llength $frames]} {incr index} {
 puts $stream [deck::time_points $windows 20e-9]
 set decide "
 let bright = v(xslice.xpixel.bright)
-let sampled = v(xslice.xpixel.xcompare.inp)
-let threshold = v(xslice.xpixel.xcompare.inm)
+let sampled = v(xslice.xpixel.[deck::leaf_net xcompare.inp])
+let threshold = v(xslice.xpixel.[deck::leaf_net xcompare.inm])
 let decided = bright\[length(bright) - 1\] gt $half
 print sampled\[length(sampled) - 1\] threshold\[length(threshold) - 1\] decided"
 puts $stream ".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xslice.cmp) v(xslice.cds) v(xslice.xpixel.bright) v(xslice.xpixel.xcompare.inp) v(xslice.xpixel.xcompare.inm)
+save v(xslice.cmp) v(xslice.cds) v(xslice.xpixel.bright) v(xslice.xpixel.[deck::leaf_net xcompare.inp]) v(xslice.xpixel.[deck::leaf_net xcompare.inm])
 + v(xslice.int) v(xslice.sh) v(rbl) v(xslice.xpixel.outc) v(xslice.xpixel.node)
 + v(xslice.xcolumn.hold) i(vpixel)
 [deck::search "[join $frame_stops "\n"]\ntran 10n $stop 0 50n" $step 22.55e-6 $decide $vdd]

@@ -32,11 +32,11 @@ proc read_pixels {prefix pixels} {
     set lines {}
     for {set k 0} {$k < $pixels} {incr k} {
         lappend lines "let bright$k = v(xdie.xpixel$k.bright)" \
-            "let sampled$k = v(xdie.xpixel$k.xcompare.inp)" \
+            "let sampled$k = v(xdie.xpixel$k.[deck::leaf_net xcompare.inp])" \
             "let ${prefix}_decision$k = bright$k\[length(bright$k) - 1\]" \
             "let ${prefix}_sampled$k = sampled$k\[length(sampled$k) - 1\]"
     }
-    lappend lines "let threshold = v(xdie.xpixel0.xcompare.inm)" "let ${prefix}_threshold = threshold\[length(threshold) - 1\]"
+    lappend lines "let threshold = v(xdie.xpixel0.[deck::leaf_net xcompare.inm])" "let ${prefix}_threshold = threshold\[length(threshold) - 1\]"
     return [join $lines "\n"]
 }
 
@@ -59,7 +59,7 @@ puts $stream "COUT out 0 1p"
 set saved {}
 set terms {}
 for {set k 0} {$k < $pixels} {incr k} {
-    lappend saved "v(xdie.xpixel$k.bright)" "v(xdie.xpixel$k.xcompare.inp)"
+    lappend saved "v(xdie.xpixel$k.bright)" "v(xdie.xpixel$k.[deck::leaf_net xcompare.inp])"
     lappend terms "(search_decision$k gt $half)"
 }
 set decide "[read_pixels search $pixels]
@@ -68,7 +68,7 @@ let decided = count ge [expr {$pixels / 2}]
 print count"
 puts $stream ".control
 set num_threads=1
-save v(xdie.cmp) [join $saved] v(xdie.xpixel0.xcompare.inm)
+save v(xdie.cmp) [join $saved] v(xdie.xpixel0.[deck::leaf_net xcompare.inm])
 
 * Search the die-median trim code at 50 pA
 * A bit stays set while half the pixels or more still read bright

@@ -54,7 +54,9 @@ Itest_out 0 xout.xpixel.outc dc 0 ac 1
 Cdet_x det_x vref 40f
 Rdet_x det_x vref 100G noisy=0
 Xx vdd vref vrs vth rst rstb cds cdsb xfer xferb smp smpb int sel sh low det_x column
-Itest_x 0 xx.xpixel.xctia.x dc 0 ac 1
+* The test current and the probes reach X by the name that the extraction gives it, since an element
+* line is not renamed as a probe is.
+Itest_x 0 xx.xpixel.xctia_x dc 0 ac 1
 Itest_hold 0 xx.xcolumn.hold dc 0 ac 1
 
 * hold the operating point
@@ -93,8 +95,8 @@ Crbl rbl 0 36f
 .include "$ROOT/cells/top/slice.spice"
 
 .control
-save v(xmain.xpixel.xctia.x) v(det) v(xmain.xpixel.inn) v(xmain.xcolumn.hold)
-+ v(xinn.xpixel.inn) v(xinn.xpixel.outc) v(xout.xpixel.inn) v(xout.xpixel.outc) v(xx.xpixel.xctia.x)
+save v(xmain.xpixel.xctia_x) v(det) v(xmain.xpixel.inn) v(xmain.xcolumn.hold)
++ v(xinn.xpixel.inn) v(xinn.xpixel.outc) v(xout.xpixel.inn) v(xout.xpixel.outc) v(xx.xpixel.xctia_x)
 + v(xx.xcolumn.hold) v(temperature)
 set electron = 1.602177e-19
 set boltzmann = 1.380649e-23
@@ -135,7 +137,7 @@ let det = z11 * z22 - z12 * z21
 let omega = 2 * pi * frequency
 let input_node = real(imag((z22 - z12) / det) / omega)
 let cint = real(imag(z12 / det) / omega)
-let cx = real(-1 / (omega * imag(v(xx.xpixel.xctia.x))))
+let cx = real(-1 / (omega * imag(v(xx.xpixel.xctia_x))))
 let chold = real(-1 / (omega * imag(v(xx.xcolumn.hold))))
 set input_node = $&input_node
 set cint = $&cint
@@ -153,7 +155,7 @@ print input_node_ff cint_eff_ff cx_eff_ff hold_ff cx_ratio
 * X follows OUT with the sampling caps on OUT and the detector on INN.
 alterparam sample_level=1
 reset
-noise v(xmain.xpixel.xctia.x) Idet dec 20 1 $band
+noise v(xmain.xpixel.xctia_x) Idet dec 20 1 $band
 setplot previous
 set start_plot = $curplot
 let start_volts = sqrt(integ(onoise_spectrum^2))

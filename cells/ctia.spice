@@ -12,8 +12,8 @@ XMtail4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * 6 um2 each. The pair's gate sets most of the INN capacitance, which sets the feedback factor while the
 * pixel is read. The read loop crosses over at 460 kHz at tt with XFER closed and 660 kHz with it open.
 * The fold sources and the mirror set most of the offset at any pair size.
-XMinref fold_left VREF tail VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMininn fold_right INN tail VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMinref fold_left VREF tail VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMininn fold_right INN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fold sources, four VBP units each for 200 nA
 XMtopl1 fold_left VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

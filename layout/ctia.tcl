@@ -35,13 +35,13 @@ namespace eval ctia {
     variable vref_x 29.55
     variable vref_drop_y 23.0
     variable inn_x 24.52
-    variable inn_y 24.5
+    variable inn_y 23.8
 
     # Fold rows and the pair above them, on one finger pitch
     variable fold_x 15.4
     variable fold_rows {20.45 23.1}
     variable vdd_y 19.15
-    variable pair_y 26.0
+    variable pair_y 26.25
 
     # Tail right of the pair, and the mirror along the top edge
     variable tail_x 23.635
@@ -61,8 +61,10 @@ namespace eval ctia {
     variable selc_y 25.52
     variable selcb_y 25.97
 
-    # Height of COL's track along the top edge, and where VBN leaves the tail's li
+    # Heights of COL's track along the top edge and of OUTC's run from the switches, and where VBN leaves
+    # the tail's li
     variable col_y 29.62
+    variable outc_y 27.0
     variable vbn_x 27.15
 
     # Well edge at the right, and the pocket of substrate cut from it for the NMOS switches
@@ -247,11 +249,11 @@ proc ctia::fold {} {
 proc ctia::pair {} {
     variable fold_x
     variable pair_y
-    draw::mos pair nfet_01v8 $fold_x $pair_y 1.5 2 nf 4 topc 0 botc 0
+    draw::mos pair nfet_01v8 $fold_x $pair_y 1.0 2 nf 4 topc 0 botc 0
     set columns [ctia::columns $fold_x 2 4]
     lassign [ctia::fingers $fold_x 2 4] f0 f1 f2 f3
-    set y_bottom [expr {$pair_y - 0.75}]
-    set y_top [expr {$pair_y + 0.75}]
+    set y_bottom [expr {$pair_y - 0.5}]
+    set y_top [expr {$pair_y + 0.5}]
 
     # Draw the dummy gates
     set x_left [expr {[lindex $columns 0] - 0.145 - 0.3}]
@@ -581,7 +583,7 @@ proc ctia::routes {pair mirror switches} {
 
     # Lift INN and OUTC from their middle nodes above the PMOS gate contacts
     set y_lift [expr {$y_p + 0.53}]
-    foreach {node x_node y_top} [list INN [expr {$x_first + 1.5}] 27.2 OUTC [expr {$x_first + 3.5}] 24.3] {
+    foreach {node x_node y_top} [list INN [expr {$x_first + 1.5}] 27.2 OUTC [expr {$x_first + 3.5}] $ctia::outc_y] {
         draw::rect li [expr {$x_node - 0.085}] $y_p [expr {$x_node + 0.085}] $y_lift
         draw::mcon $x_node $y_lift
         draw::path m1 0.23 $x_node $y_lift $x_node $y_top
@@ -599,22 +601,28 @@ proc ctia::routes {pair mirror switches} {
     draw::path m2 0.14 $x_inn $y_pair_inn $x_pair_inn $y_pair_inn
     draw::via1 $x_pair_inn $y_pair_inn
 
-    # Take OUTC from the lower PMOS cascode and from the switches onto Cint's bottom-plate strip
+    # Take OUTC from the lower PMOS cascode onto Cint's bottom-plate strip
     # The cascode's run steps right of the fold's via on the upper cascode's source.
     set y_outc 24.3
     set x_step 22.5
     draw::via1 $x_pcasc_drain $y_pcasc_right
     draw::path m2 0.14 $x_pcasc_drain $y_pcasc_right $x_step $y_pcasc_right $x_step $y_outc 23.7 $y_outc
     draw::via2 23.7 $y_outc
-    set x_outc [dict get $lifts OUTC]
-    draw::via1 $x_outc $y_outc
-    draw::path m2 0.14 $x_outc $y_outc 24.9 $y_outc
-    draw::via2 24.9 $y_outc
 
-    # Bring the pixel's OUTC line across the top onto the strip
-    set y_line 27.8
-    draw::path m2 0.14 9.5 $y_line 23.7 $y_line
-    draw::via2 23.7 $y_line
+    # Take OUTC from the switches over to the selection switches
+    # OUTC leaves the switches at the top of its lift, clear of INN's run to its pad below.
+    set x_outc [dict get $lifts OUTC]
+    draw::via1 $x_outc $ctia::outc_y
+    draw::path m2 0.14 $x_outc $ctia::outc_y [expr {[lindex $ctia::select_x 0] + 0.22}] $ctia::outc_y
+
+    # Bring the pixel's OUTC line along the top onto the strip and on to the selection switches
+    # The line rises from the pixel's corner to run 1.9 um above INN's run to the pair, because the two
+    # side by side would add to Cint.
+    set y_line 29.1
+    set y_strip 28.5
+    draw::path m2 0.14 9.5 27.8 9.7 27.8 9.7 $y_line [expr {[lindex $ctia::select_x 0] + 0.22}] $y_line
+    draw::path m2 0.14 23.7 $y_line 23.7 $y_strip
+    draw::via2 23.7 $y_strip
 
     # Tie each guard's far end to the VREF line above the guards
     # The line ends left of INN's pad and reaches the VREF riser at the right edge below it.
@@ -738,7 +746,6 @@ proc ctia::selection {} {
     draw::via1 $x_middle $y_n 0.26
     draw::via1 $x_cascode $y_right
     draw::path m2 0.14 $x_middle $y_n $x_middle $y_right $x_cascode $y_right
-    draw::path m2 0.14 23.7 27.8 $x_middle 27.8
 
     # Take COL from its track along the top edge down beside the switches
     set x_col 29.25

@@ -69,14 +69,18 @@ proc rangelatch::draw {x y} {
     draw::tap n 0.2 5.8 [expr {$width - 0.43}] 6.09
 
     # Tie the taps to the rails between the gates that reach them
-    # Column 17's tie moves to the middle of the VDD rail's piece between the gaps for SELS and SELCB, which
-    # would otherwise float.
-    set x_piece [expr {([dict get $places s16nl] + [dict get $places s17p]) / 2.0}]
+    # Column 17's tie moves to the middle of the VDD rail's piece between the gaps for SELS and SELCB, and
+    # the piece between the gaps for SELCB and SELC takes a tie of its own, because either would otherwise
+    # float.
+    set pieces [list [expr {([dict get $places s16nl] + [dict get $places s17p]) / 2.0}] \
+        [expr {([dict get $places s17p] + [dict get $places s19nl]) / 2.0}]]
     set ties {}
     foreach column {2 5 8 12 14 23 26} {
         lappend ties [dict get $places c$column] {0.17 5.945}
     }
-    lappend ties $x_piece 5.945
+    foreach x_piece $pieces {
+        lappend ties $x_piece 5.945
+    }
     foreach {x_tap heights} $ties {
         foreach y_tap $heights {
             draw::mcon $x_tap $y_tap

@@ -23,6 +23,22 @@ proc deck::head {title} {
     return [join $lines "\n"]
 }
 
+# Name a net inside one of the pixel's leaves, such as xcompare.inp
+# The extraction is flat, so there the leaf's net is xcompare_inp. The pixel's netlist tells which it is.
+proc deck::leaf_net {path} {
+    variable extracted
+    if {![info exists extracted]} {
+        set stream [open [setting SIGNOFF_NETLIST]]
+        set text [read $stream]
+        close $stream
+        set extracted [regexp -nocase -line {^\S+ .*\mxctia_\w+} $text]
+    }
+    if {$extracted} {
+        return [string map {. _} $path]
+    }
+    return $path
+}
+
 # Supply the pins through their source impedance
 # VDDPIX feeds the pixel under test alone, so its own power can be read
 proc deck::pins {} {

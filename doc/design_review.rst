@@ -100,7 +100,11 @@ it, and the table says what that run found.
        OUTC by about 32 mV, beyond the trim's reach, while every leaf passes on its own.
      - The assembled pixel is to be drawn, checked and extracted as one block, and its extracted netlist is to
        replace the estimated wire loads in the frame, dark, noise, linearity and fullwell benches.
-     - Not run yet: no layout exists. The item stands in ``signoff/pending``.
+     - ``signoff run signoff/core.toml`` checks DRC and LVS on the drawn pixel (``layout/pixel.tcl``), and
+       ``signoff/pixel.toml`` gives the pixel its layout, so the frame, mismatch, dark, noise, linearity,
+       fullwell and residue benches simulate its extraction. The README lists the largest couplings from
+       switching lines onto INN and X. The extraction's wiring on CX and Cint makes three rows miss, which stand
+       in ``signoff/pending``.
    * - 11
      - medium
      - A forced-SFD frame at 10 pA. If FSFD falls a nanosecond before CMP at a pixel, D returns to 0 while the
@@ -127,8 +131,8 @@ each is fixed in the plan.
        380 ns, so X holds only half of the frozen charge, and 124 e- of 240 e- stays in the read.
      - CDS falls 10 cycles (2.5 us) after RST, and both 48.0 us windows start there. The SFD reset takes CDS.
      - Row ``reset_residue`` (``residue.residue_pct``) of ``signoff/pixel.toml`` at every corner, on the
-       schematic. The controller's co-simulation test checks that CDS falls 10 cycles after each RST. The run
-       on the extracted pixel has not been made, because the pixel is not drawn yet.
+       extracted pixel. The controller's co-simulation test checks that CDS falls 10 cycles after each RST. On
+       the extraction the row misses at tt and ff_hot (5.66% and 9.37%), for the reason given under case e.
    * - b
      - high
      - INT falling at tt with about 20 fF on OUT. The OTA noise on INN is frozen on the detector's 40 fF when
@@ -157,6 +161,7 @@ each is fixed in the plan.
      - ff_hot. Cint_eff is Cint plus about 2 fF of feedback parasitics while X gets 0.5 to 1 fF, so 11 to 16% of
        the reset terms stays in the read.
      - CX is sized against the feedback capacitance, so that the two match at every corner.
-     - Row ``reset_residue`` at every corner, on the schematic, where the sample switch's charge injection
-       set the size of Cint. Sizing from the extracted pixel has not been done, because the pixel is not drawn
-       yet.
+     - Row ``reset_residue`` at every corner, and ``noise.cx_ratio`` printed by the noise bench, both on the
+       extracted pixel. The extraction puts 3.9 fF of wiring on X and 1.8 fF across Cint, so CX_eff is 1.08 to
+       1.13 times Cint_eff, and CX is already the kit's smallest MIM. The fix is not done: X has to lose about
+       1.7 fF of wiring. The row stands in ``signoff/pending``, and ``doc/failures.md`` records what was tried.

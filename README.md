@@ -36,7 +36,7 @@ the column lines, the column sample-and-hold, the shared bias and threshold, and
 | biasgen | `cells/biasgen.spice` | weak-inversion beta multiplier of about 200 nA on res_high_po, with a start-up that senses the core |
 | thdac | `cells/thdac.spice` | 5-bit current DAC into res_high_po from VREF that sets VTH |
 | colsh | `cells/colsh.spice` | column load for the SFD, precharge, 50 fF hold cap and source-follower buffer |
-| pixel, slice | `cells/top/` | the pixel and the simulated column, with estimated wire loads and the kit buffers on the lines |
+| pixel, slice | `cells/top/` | the pixel, which is also the schematic that the drawn pixel is checked against, and the simulated column, with estimated wires along the column and the kit buffers on the lines |
 | pixel_ctrl | `rtl/pixel_ctrl.sv` | timing controller with IDLE, LEVEL_CHK, INTEGRATION and READ |
 
 ## Frame
@@ -58,89 +58,96 @@ FORCE_CTIA holds LRN low for the whole frame, and FORCE_SFD holds FSFD high for 
 ## Results
 
 Every figure below comes from one CI run of `signoff run signoff/pixel.toml` (`.ci/run` on a clean clone at
-the commit that ended the tap implants short of the pixel's edge, 8 cores, 985 s of wall time for the whole of
-CI). An earlier clean run of the same circuits and benches, 836 s, gave the same figures. Every block was
-simulated from its schematic with estimated wire loads, because the pixel is not drawn yet. A figure is the
-worst over the frames, ramps, states or mismatch samples that its bench runs at that corner. The corners are
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C,
-resistors and capacitors low).
+the commit that lists the extracted pixel's open rows, 8 cores, RUN_SECONDS s of wall time for the whole of CI).
+The pixel in the frame, mismatch, dark, noise, linearity, fullwell and residue benches is its extraction from
+`build/layout/pixel.gds` (Magic, wiring capacitance), while the column's biasgen, thdac and colsh, which are not
+drawn, stay schematic. The stability and startup benches simulate their parts alone from the schematic. A
+figure is the worst over the frames, ramps, states or mismatch samples that its bench runs at that corner. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+70 C, resistors and capacitors low).
 
-| row | bench | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| range_tt, range | frame | 0 wrong frames | 0 | 0 | 0 | met |
-| unsaturated_tt, unsaturated | frame | end slope ratio at least 0.9 | 0.951 | 0.950 | 0.944 | met |
-| mismatch_ctia_37p5 | mismatch, 4 dies of 8 pixels | 0 wrong pixels | 0 | 0 | 0 | met |
-| mismatch_sfd_62p5 | mismatch, 4 dies of 8 pixels | 0 wrong pixels | 0 | 0 | 0 | met |
-| dark_drift | dark | at most 200 e- at ff_hot | | | 10.3 e- | met |
-| noise | noise | at most 150 e- | 125 e- | 125 e- | 128 e- | met |
-| noise_stretch | noise | at most 75 e- | 125 e- | 125 e- | 128 e- | stretch, missed |
-| full_well | fullwell | at least 1.5 Me- at ss_cold | | 3.04 Me- | | met |
-| nonlinearity | linearity | at most 1% FS | 0.0015% | 0.0016% | 0.106% | met |
-| pixel_power | frame | at most 1.2 uW at tt | 0.768 uW | | | met |
-| pm_reset | stability | at least 60 deg | 73.7 deg | 74.9 deg | 72.4 deg | met |
-| pm_integrate | stability | at least 60 deg | 69.4 deg | 69.0 deg | 70.2 deg | met |
-| bias_startup | startup | at most 100 us | 5.2 us | 14.6 us | 4.3 us | met |
-| read_settling (own row) | frame | at most 0.3 mV | 0.121 mV | 0.212 mV | 0.083 mV | met |
-| saturation_recovery (own row) | frame | 0 wrong frames | 0 | 0 | 0 | met |
-| reset_residue (own row) | residue | at most 5% | 0.36% | 2.25% | 2.25% | met |
-| model_agreement, range_step | model | 2% | | | | not built |
-| ctrl_bench, ctrl_reset | logic | 0 | | | | not built |
-| flow_slack, flow_violations | flow | 0 | | | | not built |
+| row | bench | netlist | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| range_tt, range | frame | extracted pixel | 0 wrong frames | 0 | 0 | 0 | met |
+| unsaturated_tt, unsaturated | frame | extracted pixel | end slope ratio at least 0.9 | 0.944 | 0.946 | 0.926 | met |
+| mismatch_ctia_37p5 | mismatch, 4 dies of 8 pixels | extracted pixel | 0 wrong pixels | 0 | 0 | 0 | met |
+| mismatch_sfd_62p5 | mismatch, 4 dies of 8 pixels | extracted pixel | 0 wrong pixels | 0 | 0 | 0 | met |
+| dark_drift | dark | extracted pixel | at most 200 e- at ff_hot | | | 0.35 e- | met |
+| noise | noise | extracted pixel | at most 150 e- | 145.6 e- | 141.9 e- | 153.6 e- | missed at ff_hot |
+| noise_stretch | noise | extracted pixel | at most 75 e- | 145.6 e- | 141.9 e- | 153.6 e- | stretch, missed |
+| full_well | fullwell | extracted pixel | at least 1.5 Me- at ss_cold | | 3.31 Me- | | met |
+| nonlinearity | linearity | extracted pixel | at most 1% FS | 0.0018% | 0.0048% | 0.075% | met |
+| pixel_power | frame | extracted pixel | at most 1.2 uW at tt | 0.773 uW | | | met |
+| pm_reset | stability | schematic | at least 60 deg | 76.8 deg | 77.8 deg | 75.7 deg | met |
+| pm_integrate | stability | schematic | at least 60 deg | 71.3 deg | 71.1 deg | 71.9 deg | met |
+| bias_startup | startup | schematic | at most 100 us | 5.2 us | 14.6 us | 4.3 us | met |
+| read_settling (own row) | frame | extracted pixel | at most 0.3 mV | 0.683 mV | 0.430 mV | 0.429 mV | missed |
+| saturation_recovery (own row) | frame | extracted pixel | 0 wrong frames | 0 | 0 | 0 | met |
+| reset_residue (own row) | residue | extracted pixel | at most 5% | 5.66% | 3.03% | 9.37% | missed at tt and ff_hot |
+| model_agreement, range_step | model | | 2% | | | | not built |
+| ctrl_bench, ctrl_reset | logic | | 0 | | | | not built |
+| flow_slack, flow_violations | flow | | 0 | | | | not built |
 
-The same run found the threshold codes 12 (tt), 7 (ss_cold) and 16 (ff_hot) in the frame bench, and 9 to 20,
-4 to 15 and 13 to 26 in the mismatch dies. The closest pixel of all the dies sampled its OUTC 3.6 mV from VTH
-at ff_hot (6.1 mV at tt, 5.4 mV at ss_cold), on the right side. The planted start-up fault of biasgen
-(`tests/faults/biasgen_startup_gate.patch`) made `bias_startup` fail, as it must. The worst
-phase margin is the state in which another row is read, and the worst read settling is the 62.5 pA CTIA frame
-at ss_cold.
+`signoff run signoff/core.toml` in the same run passed DRC and LVS on the drawn pixel, its area row (900 um2)
+and its static power at rest on the extraction alone (`core.static_uw`, 0.709 uW at tt, at most 1.2 uW).
+The planted start-up fault of biasgen (`tests/faults/biasgen_startup_gate.patch`) made `bias_startup` fail,
+and the planted layout fault (`tests/faults/ctia_inn_via.patch`, the via onto the input pair's INN pad left
+off) made LVS fail, as they must.
 
-The noise bench prints each term. At ff_hot the three samples of the OTA noise give 105 e- together (start
-sample 75 e-, S1 opening 60 e-, read 56 e- alone), kT of X 40 e-, the S1 partition 58 e-, the hold cap 16 e-,
-the detector shunt 13 e- and the residue of the reset terms 3.7 e-. ngspice has no periodic noise analysis,
-so these are estimates from `.noise` in the state of each instant, with the switches' kT/C added. Every open
-item, with its figure or the part that is missing, is listed in `signoff/pending`.
+The three missed rows all come from the extraction's wiring on the CTIA's two capacitors. X gains 3.9 fF and
+the feedback path 1.8 fF, so CX_eff is 1.08 to 1.13 times Cint_eff where the design needs 0.97 to 0.98. The
+subtraction then removes too much of the reset terms, which the residue row and the noise row's residue term
+show, and the larger CX_eff carries more OTA noise from the start sample. The read loop settles with a time
+constant of about 0.4 us against 0.3 us on the schematic, so the 62.5 pA CTIA frame's first read is 0.43 to
+0.45 mV short. The 0.683 mV at tt is the 100 pA SFD frame, whose column drifts by 3 uV per 250 ns with the
+photocurrent, which the bench's three-point estimator takes for an exponential that is far from its end.
+`doc/failures.md` records what was tried, and the three rows stand in `signoff/pending`.
+
+The noise bench prints each term. At ff_hot the three samples of the OTA noise give 126 e- together
+(start sample 98 e-, S1 opening 57 e-, read 69 e- alone), kT of X 48 e-, the
+S1 partition 62 e-, the hold cap 21 e-, the detector shunt 13 e- and the residue of
+the reset terms 31 e-. ngspice has no periodic noise analysis, so these are estimates from `.noise`
+in the state of each instant, with the switches' kT/C added. Every open item, with its figure or the part that
+is missing, is listed in `signoff/pending`.
 
 Outside CI, `make crossings` ran the block benches and a forced-CTIA 3 nA frame at ten crossings of the
-specification's ranges. Every block row was met at every crossing. The forced-CTIA 3 nA frame was not: it
-put up to 2.39 V across a device on INN or DET at six crossings, and at six crossings it left DET more than
-20 mV from VREF at the end of the 1 us mid-frame reset. `doc/crossings.md` holds every figure, and the item stands in `signoff/pending`.
+specification's ranges, on the schematic before the pixel was drawn. Every block row was met at every
+crossing. The forced-CTIA 3 nA frame was not: it put up to 2.39 V across a device on INN or DET at six
+crossings, and at six crossings it left DET more than 20 mV from VREF at the end of the 1 us mid-frame reset.
+`doc/crossings.md` holds every figure, and the item stands in `signoff/pending`.
 
 ## Layout
 
 The pixel is drawn by `layout/pixel.tcl`, a Magic script that places the kit's device generators leaf by
 leaf and wires them with explicit paths. `make layout` writes `build/layout/pixel.gds` and a GDS file for
-each leaf that stands on its own. `layout/README.md` gives the floorplan and the metal of every line.
+each leaf that stands on its own. `layout/README.md` gives the floorplan, where each CTIA device group lies
+and the metal of every line.
 
-The strongarm, insel, the range latch and the SFD are drawn and wired in the 30 x 30 um pixel, with the
-sampling MIMs and the SFD's MIM over the devices. The CTIA's region (x 9.5 to 29.5 um, y 18.7 to 29.5 um) is
-still empty. A CTIA leaf was drawn on its own (20 x 12.5 um), but it is too tall for the region and its lines
-do not reach the pixel's, so it is not in the tree. The pixel is therefore not yet checked or extracted by
-`signoff`, and every bench still simulates the schematic. Magic's own checks and the kit's KLayout deck, run
-while drawing, gave no DRC error on the pixel and on a 2 x 2 array, and netgen matched the pixel without the
-CTIA. Three of the four bias lines (VBNC, VBPC and VBP) have no free path down to the CTIA's region, because
-the MIM plates and their keep-outs cover their met5 tracks there. Running all four across the region as row
-lines on met5 was drawn and checked clean, but it was not taken, because it would feed the bias along the
-rows rather than from each column's bias cell.
+All five leaves are drawn in the 30 x 30 um pixel, with the sampling MIMs, the SFD's MIM and the CTIA's MIM
+column over the devices. The CTIA's input pair is drawn A B B A between dummy gates, the fold sources as
+B A A B below A B B A, and CX and Cint in one MIM column with a dummy beyond each. The four bias lines run along
+the rows on met5 and drop into the CTIA at its right edge. `signoff/core.toml` checks the pixel's DRC and LVS
+against `cells/top/pixel.spice`, which has no estimated wire loads any more, and extracts it for the benches.
 
-The same Magic extractions, which are not signoff's, give these couplings from switching lines. The charge is
-the coupling times a 1.8 V swing.
+The same extraction gives these largest couplings from switching lines onto INN and X. The charge is the
+coupling times a 1.8 V swing.
 
-| onto | line | coupling | charge at full swing | extraction |
-|---|---|---|---|---|
-| INN | S1 | 0.288 fF | 0.52 fC | pixel without the CTIA |
-| INN | S1B | 0.240 fF | 0.43 fC | pixel without the CTIA |
-| INN | RSTB | 0.062 fF | 0.11 fC | CTIA leaf alone |
-| INN | RST | 0.049 fF | 0.09 fC | CTIA leaf alone |
-| INN | XFERB | 0.028 fF | 0.05 fC | CTIA leaf alone |
-| X | RST | 0.030 fF | 0.05 fC | CTIA leaf alone |
-| X | RSTB | 0.030 fF | 0.05 fC | CTIA leaf alone |
-| X | SELC | 0.019 fF | 0.03 fC | CTIA leaf alone |
-| X | CDS | 0.016 fF | 0.03 fC | CTIA leaf alone |
-| X | XFER | 0.015 fF | 0.03 fC | CTIA leaf alone |
+| onto | line | coupling | charge at full swing |
+|---|---|---|---|
+| INN | S1 | 0.296 fF | 0.53 fC |
+| INN | S1B | 0.236 fF | 0.42 fC |
+| INN | RSTB | 0.153 fF | 0.28 fC |
+| INN | SELC | 0.113 fF | 0.20 fC |
+| INN | BRIGHTB | 0.085 fF | 0.15 fC |
+| X | XFERB | 0.108 fF | 0.19 fC |
+| X | CDS | 0.084 fF | 0.15 fC |
+| X | CDSB | 0.052 fF | 0.09 fC |
+| X | RSTB | 0.033 fF | 0.06 fC |
+| X | XFER | 0.028 fF | 0.05 fC |
 
-S1 and S1B swing in opposite directions as S1 opens, so their net charge onto INN is about 0.09 fC. On a
-10.6 fF Cint that is a step of about 8 mV in OUT, the same in every CTIA frame, which the read takes as part of
-the pixel's offset.
+S1 and S1B swing in opposite directions as S1 opens, so their net charge onto INN is about 0.11 fC. On the
+extracted Cint_eff of 12.9 fF at tt that is a step of about 8 mV in OUT, the same in every CTIA frame, which the
+read takes as part of the pixel's offset.
 
 ## Departures from the plan
 
@@ -149,7 +156,9 @@ in `doc/failures.md`.
 
 | block or signal | plan | now | why |
 |---|---|---|---|
-| ctia input pair | at least 20 um2 | 3/2 (6 um2) | a smaller INN capacitance raises the feedback factor while the pixel is read |
+| ctia input pair | at least 20 um2 | 2/2 (4 um2) | a smaller INN capacitance raises the feedback factor while the pixel is read, and took 6 fF off INN in the extracted pixel |
+| ctia cascodes | not given | 0.5/1, at the first cut's ratio | each fits at the end of its row under the MIMs |
+| ctia selection | SELC only, with an inverter inside the ctia | SELC and SELCB from the range latch, load PMOS 1/0.15 | the latch already makes both, and the load PMOS shares the column PMOS's diffusion |
 | Cint and CX | Cint one 2 x 2 um MIM, CX its matched twin | Cint 2.15 x 2.15 um, CX 2 x 2 um | CX_eff at 0.97 to 0.98 of Cint_eff cancels the sample switch's own charge injection |
 | ctia output | not given | a 3 x 3 um MIM on OUT while SELC is open | OUT with only its wire had 53 to 57 degrees of margin while the other rows were read |
 | ctia fold sources | low gm/Id | the shared VBP unit (2/2) | they are copies of the VBP unit that biasgen and colsh share, and the noise row is met without them |

@@ -252,3 +252,63 @@ is 0.26 mV at ss_cold, where the 62.5 pA frame's column still settles with a tim
 With X and the sampling cap floating between open switches, the stability deck's operating point did not
 converge at ss_cold at a gmin of 1e-15 S. Junction leakage does not enter a phase margin, so the deck returns
 to ngspice's default gmin, which moved no margin by more than 0.03 degrees.
+
+## Selection switches had no room beside the tail
+
+The first placement of the load and column switches put their PMOS row under the tail's VBN li and their gate
+contacts on it, and their NMOS row against the INN pad, so DRC found 115 met1 and 29 met2 errors there. The
+VBN li now stops at x 27.15 and VBN crosses the switches on met2. The PMOS row sits below the tongue of the
+well, the NMOS row above it, both reading load, OUTC and COL from left to right. Their gates cross between the
+rows, SELC as a poly jog and SELCB in li, so each line needs one contact. The load PMOS grew from 0.42 to
+1 um to match the column PMOS, whose diffusion it shares.
+
+## SELC and SELCB were shorted to the fold's left track
+
+The two lines rose from the latch on met2 straight across the fold's left track, after that track had been
+extended to the upper PMOS cascode's source. LVS merged SELCB with fold_left and SELC with fold_right. Both
+lines now pass under the track on met1, over the upper cascode's gate.
+
+## Fold sources floated after SELCB rose through the VDD rail
+
+Exporting SELCB from the range latch cut a third gap into the latch's met2 VDD rail, and the piece between
+the SELS and SELCB gaps lost its tap tie, which had been at column 17. The fold's VDD drop lands on that piece,
+so LVS found the fold sources on a net of their own. Each piece between gaps now takes a tie at its middle.
+
+## Bias via4 drew no cut
+
+The bias drops drew their via4 as a 0.8 um square. Magic's via4 is drawn with its met4 surround, so that square
+wrote no cut to the GDS, and LVS found VBN, VBNC, VBPC and VBP on no device. The via4 is now 1.18 um.
+
+## Implant past the pixel's bottom edge
+
+The strongarm's substrate tap and the pixel's continuation of it started at y 0.005, so their p implant ran to
+y -0.12 and the pixel's extent, 30 x 30.12 um, broke its area row. The tap now starts at y 0.125 and its
+contacts take li down to the rail's mcons.
+
+## The extraction added 4 fF to X and 2.4 fF across Cint
+
+The first run on the extracted pixel (`signoff run signoff/pixel.toml`) gave Cint_eff 13.5 fF and CX_eff
+14.3 fF at tt, against 10.6 and 10.3 fF on the schematic. X gains 3.9 fF of wiring, most of it from the met5
+bias row over CX (0.5 fF, found by removing the row in a scratch copy), its li line across the T-switches
+(about 1.3 fF to the middle nodes, INN and OUTC) and the VBP run below the switches. INN gains 2.4 fF to OUTC.
+The conversion gain fell by a fifth, so at 37.5 pA five of the twelve mismatch dies had a pixel that picked the
+SFD, noise at ff_hot rose from 128 to 152.7 e-, and the CTIA's 62.5 pA read settled 0.47 mV short.
+
+Three changes were tried against these.
+
+1. The four met5 rows were shifted by 1 um so that none lay over the top plates of CX or Cint. X lost 0.26 fF
+   to VBP and gained 0.25 fF to VBPC, because the rows' fringe reaches the plates from 1 um away. Noise at
+   ff_hot moved from 152.7 to 152.9 e-, and the rows were put back.
+2. The input pair went from 3 to 2 um of width per half. INN lost 6 fF, and noise at ff_hot fell to 151.1 e-.
+   The read loop's feedback factor rose with it, and the schematic's worst read at tt fell from 0.101 to
+   0.074 mV. It was kept.
+3. OUTC's line from the strongarm ran 0.46 um above INN's run to the pair for 13 um, and OUTC's stub to Cint's
+   strip ran 0.37 um above INN's run to its drop. The line now runs at y 29.1 and OUTC leaves the T-switches at
+   y 27.0. INN to OUTC fell from 2.42 to 1.81 fF and Cint_eff to 12.9 fF at tt, and the 37.5 pA mismatch dies
+   at tt all passed again. Noise at ff_hot rose to 153.6 e-, because CX_eff now exceeds Cint_eff by 13% and the
+   subtraction leaves 30 e- of the reset terms. It was kept for the level check.
+
+Noise at ff_hot and read settling stay open in `signoff/pending`. What is left is X's own wiring. Closing
+the ratio takes X down by about 1.7 fF, which needs the T-switches reordered so that X is one shared node
+instead of a line across the block, and a path from there to CX's drop that the guards' gate drops do not
+block.

@@ -58,7 +58,7 @@ FORCE_CTIA holds LRN low for the whole frame, and FORCE_SFD holds FSFD high for 
 ## Results
 
 Every figure below comes from one CI run of `signoff run signoff/pixel.toml` (`.ci/run` on a clean clone at
-the commit that lists the extracted pixel's open rows, 8 cores, RUN_SECONDS s of wall time for the whole of CI).
+the commit that lists the extracted pixel's open rows, 8 cores, 1097 s of wall time for the whole of CI).
 The pixel in the frame, mismatch, dark, noise, linearity, fullwell and residue benches is its extraction from
 `build/layout/pixel.gds` (Magic, wiring capacitance), while the column's biasgen, thdac and colsh, which are not
 drawn, stay schematic. The stability and startup benches simulate their parts alone from the schematic. A
@@ -89,7 +89,7 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors
 | flow_slack, flow_violations | flow | | 0 | | | | not built |
 
 `signoff run signoff/core.toml` in the same run passed DRC and LVS on the drawn pixel, its area row (900 um2)
-and its static power at rest on the extraction alone (`core.static_uw`, 0.709 uW at tt, at most 1.2 uW).
+and its static power at rest on the extraction alone (`core.static_uw`, 0.709 uW at tt, 0.626 uW at ss_cold and 0.838 uW at ff_hot, at most 1.2 uW).
 The planted start-up fault of biasgen (`tests/faults/biasgen_startup_gate.patch`) made `bias_startup` fail,
 and the planted layout fault (`tests/faults/ctia_inn_via.patch`, the via onto the input pair's INN pad left
 off) made LVS fail, as they must.

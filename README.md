@@ -89,10 +89,11 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors
 | flow_slack, flow_violations | flow | | 0 | | | | not built |
 
 `signoff run signoff/core.toml` in the same run passed DRC and LVS on the drawn pixel, its area row (900 um2)
-and its static power at rest on the extraction alone (`core.static_uw`, 0.709 uW at tt, 0.626 uW at ss_cold and 0.838 uW at ff_hot, at most 1.2 uW).
-The planted start-up fault of biasgen (`tests/faults/biasgen_startup_gate.patch`) made `bias_startup` fail,
-and the planted layout fault (`tests/faults/ctia_inn_via.patch`, the via onto the input pair's INN pad left
-off) made LVS fail, as they must.
+and its static power at rest on the extraction alone (`core.static_uw`, 0.709 uW at tt, 0.626 uW at ss_cold
+and 0.838 uW at ff_hot, at most 1.2 uW). The planted start-up fault of biasgen
+(`tests/faults/biasgen_startup_gate.patch`) made `bias_startup` fail, and the planted layout fault
+(`tests/faults/ctia_inn_via.patch`, the via onto the input pair's INN pad left off) made LVS fail, as they
+must.
 
 The three missed rows all come from the extraction's wiring on the CTIA's two capacitors. X gains 3.9 fF and
 the feedback path 1.8 fF, so CX_eff is 1.08 to 1.13 times Cint_eff where the design needs 0.97 to 0.98. The

@@ -9,9 +9,9 @@ XMtail3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XMtail4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* 6 um2 each. The pair's gate sets most of the INN capacitance, which sets the feedback factor while the
-* pixel is read. The read loop crosses over at 460 kHz at tt with XFER closed and 660 kHz with it open.
-* The fold sources and the mirror set most of the offset at any pair size.
+* 4 um2 each. The pair's gate sets most of the INN capacitance, which sets the feedback factor while the
+* pixel is read. Going from 3 to 2 um of width took 6 fF off INN in the extracted pixel and 1.8 e- off the
+* noise at ff_hot. The fold sources and the mirror set most of the offset at any pair size.
 XMinref fold_left VREF tail VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMininn fold_right INN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -45,7 +45,8 @@ XMsinkr sink_right mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=
 * integration capacitor
 * Cint is drawn larger than CX, so that CX with the junctions of both switches on X takes 0.97 to 0.98 of
 * Cint_eff. The rest cancels the sample switch's own charge injection, which grows with the level on X and
-* made the subtraction remove 2 to 5% too much with the two caps matched.
+* made the subtraction remove 2 to 5% too much with the two caps matched. That holds on the schematic. In
+* the extracted pixel the wiring on X makes CX_eff 1.08 to 1.13 of Cint_eff, which is still open.
 XCint INN OUT sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 10.6 fF at tt
 
 * reset T-switch, INN side

@@ -160,6 +160,25 @@ test settling-garbled {settling needs exactly three samples} -body {
     frames::settling {0.5 0.6}
 } -returnCodes error -match glob -result {*three samples*}
 
+# Name a leaf's net as the netlist in SIGNOFF_NETLIST holds it
+proc leaf_net_in {text path} {
+    set file [file join $::folder netlist.spice]
+    set stream [open $file w]
+    puts $stream $text
+    close $stream
+    set ::env(SIGNOFF_NETLIST) $file
+    unset -nocomplain deck::extracted
+    return [deck::leaf_net $path]
+}
+
+test leaf-net-schematic {a hierarchical pixel keeps the leaf's dotted name} -body {
+    leaf_net_in ".subckt pixel VDD VSS\nXCTIA VDD VSS INN OUTC ctia\n.ends pixel" xcompare.inp
+} -result xcompare.inp
+
+test leaf-net-extracted {a flat extraction joins the leaf and the net with an underscore} -body {
+    leaf_net_in ".subckt pixel VDD VSS\nX17 xctia_x VREF sky130_fd_pr__cap_mim_m3_1 l=2 w=2\n.ends pixel" xcompare.inp
+} -result xcompare_inp
+
 test frame-timing {the frame windows follow the edges} -body {
     set wave [waveform::read [file join $folder ctia.txt]]
     set frame [lindex [frames::split $wave 1.8] 0]

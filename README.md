@@ -58,7 +58,8 @@ FORCE_CTIA holds LRN low for the whole frame, and FORCE_SFD holds FSFD high for 
 ## Results
 
 Every figure below comes from one CI run of `signoff run signoff/pixel.toml` (`.ci/run` on a clean clone at
-the commit that lists the extracted pixel's open rows, 8 cores, 1097 s of wall time for the whole of CI).
+the commit that brings the pair and Cint comments up to the drawn pixel, 8 cores, 996 s of wall time for the
+whole of CI).
 The pixel in the frame, mismatch, dark, noise, linearity, fullwell and residue benches is its extraction from
 `build/layout/pixel.gds` (Magic, wiring capacitance), while the column's biasgen, thdac and colsh, which are not
 drawn, stay schematic. The stability and startup benches simulate their parts alone from the schematic. A

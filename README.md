@@ -26,6 +26,9 @@ the column lines, the column sample-and-hold, the shared bias and threshold, and
                         +----SELS----+-------------+--> COL --> colsh (precharge, hold, buffer) --> OUT
 ```
 
+VREF is 1.2 V and VRS is 0 V. Photocurrent flows into DET from the detector's common terminal at VREF, so the
+CTIA output falls from VREF and the SFD node rises from VRS.
+
 | block | file | what it does |
 |---|---|---|
 | ctia | `cells/ctia.spice` | NMOS-input folded-cascode OTA, 400 nA, with a 2.15 x 2.15 um MIM integration capacitor, a guarded reset T-switch, the reset sample cap CX with its sample and transfer T-switches, a 20 fF load MIM on OUT and the column select |
@@ -73,7 +76,7 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors
 | unsaturated_tt, unsaturated | frame | extracted pixel | end slope ratio at least 0.9 | 0.944 | 0.946 | 0.926 | met |
 | mismatch_ctia_37p5 | mismatch, 4 dies of 8 pixels | extracted pixel | 0 wrong pixels | 0 | 0 | 0 | met |
 | mismatch_sfd_62p5 | mismatch, 4 dies of 8 pixels | extracted pixel | 0 wrong pixels | 0 | 0 | 0 | met |
-| dark_drift | dark | extracted pixel | at most 200 e- at ff_hot | | | 0.35 e- | met |
+| dark_drift | dark | extracted pixel | at most 200 e- at ff_hot | | | 0.35 e- after a 3 us reset from rest | met |
 | noise | noise | extracted pixel | at most 150 e- | 145.6 e- | 141.9 e- | 153.6 e- | missed at ff_hot |
 | noise_stretch | noise | extracted pixel | at most 75 e- | 145.6 e- | 141.9 e- | 153.6 e- | stretch, missed |
 | full_well | fullwell | extracted pixel | at least 1.5 Me- at ss_cold | | 3.31 Me- | | met |
@@ -88,6 +91,12 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors
 | model_agreement, range_step | model | | 2% | | | | not built |
 | ctrl_bench, ctrl_reset | logic | | 0 | | | | not built |
 | flow_slack, flow_violations | flow | | 0 | | | | not built |
+
+Each die is trimmed to the highest code at which at least half of its pixels still pick the SFD at a flat
+50 pA.
+
+The dark bench starts its window after a 3 us reset with the bias at rest. The drift while the shared bias
+settles from the frame's 1 us mid-frame reset is not in that figure.
 
 `signoff run signoff/core.toml` in the same run passed DRC and LVS on the drawn pixel, its area row (900 um2)
 and its static power at rest on the extraction alone (`core.static_uw`, 0.709 uW at tt, 0.626 uW at ss_cold
